@@ -1,0 +1,85 @@
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+FREQUENCY = 2e6
+
+
+def write(path, columns):
+    """Write columns in the layout of ngspice wrdata with wr_vecnames."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with path.open("w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        for row in table:
+            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
+
+
+def tone(time, amplitude, hd2_dbc=-200.0, hd3_dbc=-200.0):
+    phase = 2 * np.pi * FREQUENCY * time
+    return amplitude * (
+        np.sin(phase + 0.4)
+        + 10 ** (hd2_dbc / 20) * np.sin(2 * phase + 1.1)
+        + 10 ** (hd3_dbc / 20) * np.sin(3 * phase + 2.3)
+    )
+
+
+def gain_curve(slope):
+    """Straight from 0.45 to 1.25 V with a 6 dB jump and a shallow slope beyond."""
+    vc = np.round(np.arange(0.30, 1.4001, 0.01), 6)
+    gain = -10 + slope * (vc - 0.45)
+    top = -10 + slope * 0.80
+    gain = np.where(vc < 0.4499, -16 - 10 * (0.45 - vc), gain)
+    gain = np.where(vc > 1.2501, top + 6 + 10 * (vc - 1.25), gain)
+    return {"vc": vc, "gain_db": gain}
+
+
+def main():
+    # Gain sweeps
+    write(HERE / "gain" / "gain.txt", gain_curve(60))
+    write(HERE / "gain_short" / "gain.txt", gain_curve(45))
+    garbled = HERE / "gain_garbled" / "gain.txt"
+    write(garbled, gain_curve(60))
+    lines = garbled.read_text().splitlines(keepends=True)
+    lines[40] = " ".join(lines[40].split()[:1]) + "\n"
+    garbled.write_text("".join(lines))
+
+    # HD3 at 20 dB and at maximum gain
+    time = np.arange(600) * 10e-9
+    drift = 0.02 + 2e3 * time
+    write(HERE / "hd3" / "tran_20db.txt", {"time": time, "vout": drift + tone(time, 0.1, -70, -50)})
+    levels = [0.025, 0.05, 0.1, 0.2]
+    for number, amplitude in enumerate(levels, start=1):
+        hd3_dbc = -36 + 40 * np.log10(amplitude / 0.1)
+        write(
+            HERE / "hd3" / f"tran_max_{number}.txt",
+            {"time": time, "vout": drift + tone(time, amplitude, -80, hd3_dbc)},
+        )
+    coarse = np.arange(300) * 20e-9
+    write(HERE / "hd3_gap" / "tran_20db.txt", {"time": coarse, "vout": tone(coarse, 0.1, -70, -50)})
+    for number in (1, 3):
+        write(
+            HERE / "hd3_gap" / f"tran_max_{number}.txt",
+            {"time": coarse, "vout": tone(coarse, 0.05 * number, -80, -50)},
+        )
+
+    # Time-gain ramp with a bowed law
+    time = np.arange(1201) * 20e-9
+    vc = np.clip(0.3 + 1.1 * (time - 2e-6) / 20e-6, 0.3, 1.4)
+    bow = (vc - 0.85) / 0.55
+    level_db = -40 + 40 * (vc - 0.3) / 1.1 + 0.9 * bow**2
+    vout = 3e-3 + 1e2 * time + tone(time, 0.1 * 10 ** (level_db / 20))
+    write(HERE / "tgc" / "ramp.txt", {"time": time, "vout": vout, "vc": vc})
+
+    # Gain reset at 3 us, settling with a 1 us time constant
+    time = np.arange(751) * 20e-9
+    after = np.arange(751) >= 150
+    vc = np.where(after, 0.3, 1.4)
+    amplitude = np.where(after, 0.01 * (1 - 0.5 * np.exp(-(time - 3e-6) / 1e-6)), 0.1)
+    write(HERE / "tgc" / "reset.txt", {"time": time, "vout": 1e-3 + tone(time, amplitude), "vc": vc})
+
+
+if __name__ == "__main__":
+    main()

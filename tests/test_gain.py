@@ -1,0 +1,35 @@
+import pytest
+
+from conftest import CASES, parse_figures
+
+
+def test_linear_span_reaches_40_db(run_post):
+    process = run_post("gain", CASES / "gain")
+    assert process.returncode == 0, process.stderr
+    figures = parse_figures(process.stdout)
+    assert figures == pytest.approx(
+        {
+            "span_db": 63,
+            "linear_span_db": 48,
+            "linear_ok": 1,
+            "slope_db_per_v": 60,
+            "vc_low": 0.45,
+            "vc_high": 1.25,
+        }
+    )
+
+
+def test_linear_span_short_of_40_db(run_post):
+    process = run_post("gain", CASES / "gain_short")
+    assert process.returncode == 0, process.stderr
+    figures = parse_figures(process.stdout)
+    assert figures["linear_span_db"] == pytest.approx(36)
+    assert figures["span_db"] == pytest.approx(51)
+    assert figures["linear_ok"] == 0
+
+
+@pytest.mark.parametrize("folder", ["gain_garbled", "absent"])
+def test_garbled_or_missing_sweep_fails(run_post, folder):
+    process = run_post("gain", CASES / folder)
+    assert process.returncode != 0
+    assert "linear_ok" not in process.stdout

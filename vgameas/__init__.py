@@ -1,0 +1,1 @@
+"""Measurements of the dB-linear TGC amplifier benches."""
