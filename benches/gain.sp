@@ -3,8 +3,8 @@ gain at 2 MHz against control voltage
 
 .control
 set num_threads=1
-let npoints = 45
-let vcs = 0.3 + 0.025 * vector(npoints)
+let npoints = 111
+let vcs = 0.3 + 0.01 * vector(npoints)
 let gains = vector(npoints)
 let i = 0
 while i < npoints

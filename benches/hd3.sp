@@ -38,11 +38,12 @@ echo "vc_20db = $&vc20"
 
 * 200 MVPP AT 20 DB
 alter vctl dc = vc20
+alter @vctl[pwl] = [ 0 $&vc20 1 $&vc20 ]
 ac lin 1 2e6 2e6
 let g20 = db(v(outp) - v(outn))
 let amplitude = 0.1 / 10^(g20 / 20)
-destroy all
 alter @vs[sin] = [ 0 $&amplitude 2meg ]
+destroy all
 tran 4n 10u 0 4n
 linearize
 let vout = v(outp) - v(outn)
@@ -51,12 +52,14 @@ destroy all
 
 * LEVELS AT MAXIMUM GAIN
 alter vctl dc = 1.4
+alter @vctl[pwl] = [ 0 1.4 1 1.4 ]
 ac lin 1 2e6 2e6
 let gmax = db(v(outp) - v(outn))
+set gain_max = $&gmax
 destroy all
 compose levels values 0.05 0.1 0.2 0.3
 foreach n 1 2 3 4
-  let amplitude = levels[$n - 1] / 2 / 10^(gmax / 20)
+  let amplitude = levels[$n - 1] / 2 / 10^($gain_max / 20)
   alter @vs[sin] = [ 0 $&amplitude 2meg ]
   tran 4n 10u 0 4n
   linearize

@@ -12,6 +12,6 @@ meas tran imax max idd from=5u to=110u
 let idd_max_ma = imax * 1e3
 echo "idd_max_ma = $&idd_max_ma"
 meas tran idd_low find idd at=5u
-meas tran idd_high find idd at=110u
+meas tran idd_high find idd at=109u
 .endc
 .end

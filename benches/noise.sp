@@ -6,8 +6,11 @@ input noise at maximum gain
 set num_threads=1
 noise v(outp, outn) vs dec 20 1e5 1e7
 setplot noise1
-meas noise en find inoise_spectrum at=1e6
-let en_nv = en * 1e9
+let f1m = frequency[20]
+echo "noise_freq_hz = $&f1m"
+let en_nv = inoise_spectrum[20] * 1e9
+let eo_uv = onoise_spectrum[20] * 1e6
 echo "en_nv = $&en_nv"
+echo "eo_uv = $&eo_uv"
 .endc
 .end

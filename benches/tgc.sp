@@ -10,13 +10,13 @@ set wr_vecnames
 alter vctl dc = 1.4
 ac lin 1 2e6 2e6
 let gmax = db(v(outp) - v(outn))
-destroy all
 let amplitude = 0.03 / 10^(gmax / 20)
+alter @vs[sin] = [ 0 $&amplitude 2meg ]
+destroy all
 
 * RAMP 0.3 TO 1.4 V IN 30 US
 alter vctl dc = 0.3
 alter @vctl[pwl] = [ 0 0.3 2u 0.3 32u 1.4 40u 1.4 ]
-alter @vs[sin] = [ 0 $&amplitude 2meg ]
 tran 4n 34u 0 4n
 linearize
 let vout = v(outp) - v(outn)
@@ -25,10 +25,9 @@ wrdata ramp.txt vout vc
 destroy all
 
 * RESET FROM 1.4 TO 0.3 V, THEN A BURST
-let amplitude = 0.02
 alter vctl dc = 1.4
 alter @vctl[pwl] = [ 0 1.4 4u 1.4 4.1u 0.3 40u 0.3 ]
-alter @vs[sin] = [ 0 $&amplitude 2meg 4u ]
+alter @vs[sin] = [ 0 0.02 2meg 4u ]
 tran 4n 24u 0 4n
 linearize
 let vout = v(outp) - v(outn)

@@ -6,12 +6,12 @@ xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 
 
 * PAIR AND TAIL
 xmt tail ia vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22   ; Ia, Vdsat near 0.15 V at the top
-xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5   ; weak inversion at Ia/2, 50 um2 for offset
-xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5   ; weak inversion at Ia/2, 250 um2 for flicker noise
+xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=8 ad=1.45 as=1.812 pd=12.32 ps=15.4   ; Ib/2, headroom at the limited Ib
-xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=8 ad=1.45 as=1.812 pd=12.32 ps=15.4
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24   ; Ib/2, headroom at the limited Ib
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
 
 * IA/2 SOURCES
 xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold, Ia/16
@@ -20,8 +20,8 @@ xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26
 xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * IB/2 SINKS
-xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9   ; 9/8 of Ib/2, so the trim also spans Ib/2
-xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74   ; 9/8 of Ib/2, so the trim also spans Ib/2
+xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * CMFB SENSE AND FOLD
 xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one load finger, 1/8
@@ -36,12 +36,12 @@ xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF, dominant pole of the loop
 
 * TRIM
-xmtp outp h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; wide, so H stays near mid-supply
-xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmtp outp h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; wide, so H stays near mid-supply
+xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT COMMON MODE
 xmpv vicm pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Ia/16
-xmrv vicm vicm sr vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; one pair finger at Ia/16
+xmrv vicm vicm sr vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=4.35 as=4.35 pd=31.16 ps=31.16   ; pair at 1/8, Ia/16
 xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; sets the tail's drain margin
 
 * OUTPUT COMMON MODE READ-OUT

@@ -1,0 +1,56 @@
+.subckt vga_stage2 vdd vss gp gn outp outn ia ib vicm cm
+
+* CURRENT INPUTS
+xmia ia ia vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ia/8, two unit fingers
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
+
+* PAIR AND TAIL
+xmt tail ia vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22   ; Ia, Vdsat near 0.15 V at the top
+xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5   ; weak inversion at Ia/2, 50 um2 for offset
+xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* LOADS
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/2, headroom at the limited Ib
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+
+* IA/2 SOURCES
+xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold, Ia/16
+xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Vov near 0.35 V for noise
+xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32   ; 7/8 of Ia/2, the trim makes up the rest
+xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
+
+* IB/2 SINKS
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16   ; 9/8 of Ib/2, so the trim also spans Ib/2
+xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* CMFB SENSE AND FOLD
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one load finger, 1/8
+xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; the fold makes the loop negative
+xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long for gain at H
+
+* CMFB REFERENCE
+xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; two load fingers, 1/4
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xch h vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, dominant pole of the loop
+
+* TRIM
+xmtp outp h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; wide, so H stays near mid-supply
+xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* INPUT COMMON MODE
+xmpv vicm pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Ia/16
+xmrv vicm vicm sr vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58   ; pair at 1/8, Ia/16
+xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; sets the tail's drain margin
+
+* OUTPUT COMMON MODE READ-OUT
+xrcp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=540   ; about 500 kohm
+xrcn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=540
+
+* WIRE LOADS
+cwop outp vss 10f   ; wire load estimate
+cwon outn vss 10f   ; wire load estimate
+cwt tail vss 5f   ; wire load estimate
+cwh h vss 3f   ; wire load estimate
+.ends

@@ -1,0 +1,185 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vgameas.loop import open_loop, phase_margin
+
+CASES = Path(__file__).parent / "cases"
+
+
+def two_pole(freq, a0, p1, p2):
+    s = 1j * freq
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def two_pole_answer(a0, p1, p2):
+    a, b = 1 / p1**2, 1 / p2**2
+    w2 = (-(a + b) + np.sqrt((a + b) ** 2 - 4 * a * b * (1 - a0**2))) / (2 * a * b)
+    unity = np.sqrt(w2)
+    margin = 180 - np.degrees(np.arctan(unity / p1) + np.arctan(unity / p2))
+    return margin, unity
+
+
+def piecewise(freq, corners, levels_db, phases_deg):
+    """Loop gain whose magnitude and phase are straight lines in log frequency."""
+    logf = np.log10(freq)
+    level = np.interp(logf, np.log10(corners), levels_db)
+    phase = np.interp(logf, np.log10(corners), phases_deg)
+    return 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+# PHASE MARGIN
+
+def test_two_pole_margin_matches_analytic():
+    freq = np.logspace(0, 9, 901)
+    margin, unity = phase_margin(freq, two_pole(freq, 1000.0, 1e3, 1e6))
+    expected_margin, expected_unity = two_pole_answer(1000.0, 1e3, 1e6)
+    assert expected_margin == pytest.approx(51.9, abs=0.05)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+
+
+def test_second_pole_moved_by_two_changes_answer():
+    freq = np.logspace(0, 9, 901)
+    near, _ = phase_margin(freq, two_pole(freq, 1000.0, 1e3, 0.5e6))
+    far, _ = phase_margin(freq, two_pole(freq, 1000.0, 1e3, 2e6))
+    assert near == pytest.approx(two_pole_answer(1000.0, 1e3, 0.5e6)[0], abs=0.3)
+    assert far == pytest.approx(two_pole_answer(1000.0, 1e3, 2e6)[0], abs=0.3)
+    assert far - near > 20
+
+
+def test_descending_frequencies_give_same_answer():
+    freq = np.logspace(0, 9, 901)
+    gain = two_pole(freq, 1000.0, 1e3, 1e6)
+    assert phase_margin(freq[::-1], gain[::-1]) == pytest.approx(phase_margin(freq, gain))
+
+
+def test_sign_error_fails():
+    freq = np.logspace(0, 9, 901)
+    with pytest.raises(ValueError, match="negative feedback"):
+        phase_margin(freq, -two_pole(freq, 1000.0, 1e3, 1e6))
+
+
+def test_worst_crossing_first():
+    corners = [1e3, 1e5, 1e6, 1e7, 1e8]
+    freq = np.logspace(3, 8, 2001)
+    gain = piecewise(freq, corners, [40, -10, 10, -10, -40], [-10, -180, -100, -100, -170])
+    margin, unity = phase_margin(freq, gain)
+    assert unity == pytest.approx(10 ** 4.6, rel=0.01)
+    assert margin == pytest.approx(180 - 146, abs=0.5)
+
+
+def test_worst_crossing_last():
+    corners = [1e3, 1e5, 1e6, 1e7, 1e8]
+    freq = np.logspace(3, 8, 2001)
+    gain = piecewise(freq, corners, [40, -10, 10, -10, -40], [-10, -60, -100, -160, -170])
+    margin, unity = phase_margin(freq, gain)
+    assert unity == pytest.approx(10 ** 6.5, rel=0.01)
+    assert margin == pytest.approx(180 - 130, abs=0.5)
+
+
+def test_rising_crossing_counts():
+    corners = [1e3, 1e5, 1e6, 1e7, 1e8]
+    freq = np.logspace(3, 8, 2001)
+    gain = piecewise(freq, corners, [40, -10, 10, -10, -40], [-10, -60, -180, -40, -170])
+    margin, unity = phase_margin(freq, gain)
+    assert unity == pytest.approx(10 ** 5.5, rel=0.01)
+    assert margin == pytest.approx(180 - 120, abs=0.5)
+
+
+def test_no_crossing_fails():
+    freq = np.logspace(0, 3, 301)
+    with pytest.raises(ValueError, match="never falls"):
+        phase_margin(freq, two_pole(freq, 1000.0, 1e3, 1e6))
+    with pytest.raises(ValueError, match="below unity"):
+        phase_margin(freq, two_pole(freq, 0.5, 1e3, 1e6))
+
+
+@pytest.mark.parametrize(
+    "freq, gain",
+    [
+        ([], []),
+        ([1.0], [10.0]),
+        ([1.0, 10.0, 100.0], [10.0, 1.0]),
+        ([1.0, 10.0, 100.0], [10.0, np.nan, 0.1]),
+        ([1.0, np.inf, 100.0], [10.0, 1.0, 0.1]),
+        ([0.0, 10.0, 100.0], [10.0, 1.0, 0.1]),
+        ([1.0, 10.0, 10.0], [10.0, 1.0, 0.1]),
+        ([1.0, 10.0, 100.0], [10.0, 0.0, 0.1]),
+        ([[1.0, 10.0], [100.0, 1000.0]], [[10.0, 1.0], [0.1, 0.01]]),
+    ],
+)
+def test_garbled_input_fails(freq, gain):
+    with pytest.raises(ValueError):
+        phase_margin(freq, gain)
+
+
+def test_text_input_fails():
+    with pytest.raises(ValueError):
+        phase_margin(["1", "x"], [10.0, 0.1])
+
+
+# OPEN LOOP
+
+def test_open_loop_moves_gate_only():
+    text = (CASES / "loop_amp.spice").read_text()
+    opened = open_loop(text, "amp", "sum", ["xn1"])
+    assert opened.startswith(text)
+    added = opened[len(text):]
+    lines = [line for line in added.splitlines() if line.strip()]
+    assert lines[0] == ".subckt amp_open vdd vss inp out sum_open"
+    assert lines[-1] == ".ends amp_open"
+    device = next(line for line in lines if line.lower().startswith("xn1"))
+    assert device.split()[1:5] == ["mirror", "sum_open", "tail", "vss"]
+    assert "ad=1.16" in device and "; inverting input" in device
+    assert "xr1 inp sum vss" in added and "xr2 sum out vss" in added
+    assert "Cw sum vss 5f" in added
+    assert "xn2 first ref tail vss" in added
+    assert "_close" not in added
+
+
+def test_open_loop_closed_at_dc():
+    text = (CASES / "loop_amp.spice").read_text()
+    lines = open_loop(text, "amp", "sum", ["xn1"], close=1e9)[len(text):].splitlines()
+    assert lines[-2] == "lsum_close sum sum_open 1e+09"
+    assert lines[-1] == ".ends amp_open"
+    with pytest.raises(ValueError, match="positive"):
+        open_loop(text, "amp", "sum", ["xn1"], close=0)
+
+
+def test_open_loop_at_a_port_adds_one_port():
+    text = (CASES / "loop_amp.spice").read_text()
+    added = open_loop(text, "amp", "out", ["xr2"])[len(text):]
+    assert added.splitlines()[0] == ".subckt amp_open vdd vss inp out out_open"
+    assert "xr2 sum out_open vss" in added
+
+
+def test_open_loop_two_instances_and_two_node_device():
+    text = (CASES / "loop_amp.spice").read_text()
+    added = open_loop(text, "AMP", "sum", ["xr2", "Cw"])[len(text):]
+    assert "xr2 sum_open out vss" in added
+    assert "Cw sum_open vss 5f" in added
+    assert "xr1 inp sum vss" in added
+
+
+@pytest.mark.parametrize(
+    "subckt, net, instances, message",
+    [
+        ("missing", "sum", ["xn1"], "not found"),
+        ("amp", "sum", ["xn9"], "not found"),
+        ("amp", "sum", ["xn2"], "does not connect"),
+        ("amp", "nowhere", ["xn1"], "does not occur"),
+        ("amp", "sum", [], "no instance"),
+    ],
+)
+def test_open_loop_bad_request_fails(subckt, net, instances, message):
+    text = (CASES / "loop_amp.spice").read_text()
+    with pytest.raises(ValueError, match=message):
+        open_loop(text, subckt, net, instances)
+
+
+def test_open_loop_unterminated_subckt_fails():
+    text = ".subckt amp a b\nr1 a b 1k\n"
+    with pytest.raises(ValueError, match="not found"):
+        open_loop(text, "amp", "a", ["r1"])

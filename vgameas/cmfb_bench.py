@@ -1,0 +1,129 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from vgameas.data import read_table
+from vgameas.loop import open_loop, phase_margin
+
+ROOT = Path.cwd()
+STAGES = {"1": ("xs1", "vga_stage"), "2": ("xs2", "vga_stage2")}
+TRIMS = ["xmtp", "xmtn"]
+RAIL_MARGIN = 0.1       # H closer than this to a rail counts as railed
+SETTLE_TOLERANCE = 0.02  # volts between the settled H and its operating point
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|singular matrix|timestep too small", log):
+        raise RunError(f"ngspice failed on {deck}")
+    return log
+
+
+def value(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not match:
+        raise RunError(f"no value {name} in the log")
+    return float(match[1])
+
+
+def fixture(top_name, extra_port=""):
+    """The system fixture, with our own top cell in place of the one it includes."""
+    text = (ROOT / "benches" / "fixture.sp").read_text()
+    text = re.sub(r"(?m)^\.include .*vga\.spice\s*$", "", text)
+    return re.sub(r"(?m)^(xdut .*) vga\s*$", rf"\1{extra_port} {top_name}", text)
+
+
+def header(folder):
+    return (f"* cmfb bench\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
+
+
+def open_top(stage):
+    """The top cell with one stage's common-mode loop opened at H, closed again at DC by a large inductor."""
+    top = (ROOT / "circuits" / "vga.spice").read_text()
+    top = re.sub(r"(?m)^\.subckt vga (.*)$", r".subckt vga_open \1 hinj", top)
+    instance, cell = STAGES[stage]
+    top, count = re.subn(rf"(?m)^({instance} .*) {cell}\s*$", rf"\1 hinj {cell}_open", top)
+    if count != 1:
+        raise RunError(f"no instance {instance} of {cell} in the top cell")
+    return top
+
+
+def operating_point(folder, vc, tag):
+    text = header(folder) + (ROOT / "circuits" / "vga.spice").read_text() + fixture("vga")
+    text += f".param vcv={vc}\n.control\nset num_threads=1\nop\n"
+    for stage, (instance, _) in STAGES.items():
+        text += f"let h{stage} = v(xdut.{instance}.h)\necho \"h{stage} = $&h{stage}\"\n"
+    text += "let vmid = v(xdut.xctrl.vmid)\necho \"vmid = $&vmid\"\n.endc\n.end\n"
+    log = ngspice(folder, f"op_{tag}", text)
+    return {name: value(log, name) for name in ("h1", "h2", "vmid")}
+
+
+def rail_start(folder, vc, rail, tag):
+    """H of both stages forced to one rail at the start of a transient; returns H at its end."""
+    level = "0" if rail == "low" else "{vdd}"
+    text = header(folder) + (ROOT / "circuits" / "vga.spice").read_text() + fixture("vga")
+    text += f".param vcv={vc}\n"
+    text += ".ic " + " ".join(f"v(xdut.{instance}.h)={level}" for instance, _ in STAGES.values()) + "\n"
+    text += ".control\nset num_threads=1\ntran 10n 30u\n"
+    for stage, (instance, _) in STAGES.items():
+        text += f"meas tran h{stage} avg v(xdut.{instance}.h) from=28u to=30u\n"
+    text += ".endc\n.end\n"
+    log = ngspice(folder, f"rail_{rail}_{tag}", text)
+    return {f"h{stage}": value(log, f"h{stage}") for stage in STAGES}
+
+
+def loop_gain(folder, vc, stage, tag):
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cell = STAGES[stage][1]
+    opened = open_loop(cells, cell, "h", TRIMS, close=1e6)
+    text = f"* cmfb loop\n.include {os.environ['SIGNOFF_HEADER']}\n" + opened + open_top(stage)
+    text += fixture("vga_open", " hinj")
+    text += f".param vcv={vc}\ncinj hinj hsrc 1\nvinj hsrc 0 dc 0 ac 1\n"
+    text += ".control\nset num_threads=1\nac dec 40 1e2 1e9\n"
+    text += f"let loop = -v(xdut.{STAGES[stage][0]}.h) / v(hinj)\nlet loop_re = real(loop)\nlet loop_im = imag(loop)\n"
+    text += "set wr_singlescale\nset wr_vecnames\nwrdata loop.txt loop_re loop_im\n.endc\n.end\n"
+    ngspice(folder, f"loop{stage}_{tag}", text)
+    frequency, real, imaginary = read_table(folder / "loop.txt", ["frequency", "loop_re", "loop_im"])
+    return phase_margin(frequency, real + 1j * imaginary)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    middle = operating_point(folder, 0.85, "probe")["vmid"]
+    for tag, vc in (("min", 0.3), ("mid", middle), ("max", 1.4)):
+        point = operating_point(folder, vc, tag)
+        for stage in STAGES:
+            h = point[f"h{stage}"]
+            print(f"h{stage}_{tag}_v = {h:.4f}")
+            if not RAIL_MARGIN < h < vdd - RAIL_MARGIN:
+                raise RunError(f"stage {stage} H sits at {h:.3f} V at vc = {vc:.3f} V, on its rail")
+        for rail in ("low", "high"):
+            settled = rail_start(folder, vc, rail, tag)
+            for stage in STAGES:
+                error = abs(settled[f"h{stage}"] - point[f"h{stage}"])
+                print(f"h{stage}_{tag}_from_{rail}_mv = {error * 1e3:.2f}")
+                if error > SETTLE_TOLERANCE:
+                    raise RunError(f"stage {stage} H did not return from the {rail} rail at vc = {vc:.3f} V")
+        for stage in STAGES:
+            margin, crossing = loop_gain(folder, vc, stage, tag)
+            print(f"pm{stage}_deg = {margin:.2f}")
+            print(f"ugf{stage}_{tag}_mhz = {crossing / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        print(f"cmfb bench: {error}", file=sys.stderr)
+        sys.exit(1)

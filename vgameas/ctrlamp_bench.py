@@ -1,0 +1,254 @@
+"""Control amplifier of vga_ctrl: loop gain at Vmid - u, Vmid and Vmid + u, and recovery from its rails."""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from vgameas.loop import open_loop, phase_margin
+
+CELL = "vga_ctrl"
+OUTPUT = "vc_inv"
+RAIL_LIMIT = 0.01                 # V from Vmid at the summing node, beyond which the amplifier is railed
+LIMIT_ON = 0.2                    # V on a limit node, below which that limit loop is not acting
+SETTLE_BAND = 0.01
+STEP_TIME = 10e-9
+CLOSING_INDUCTANCE = 1e9
+
+# Each loop opens at the gate of one device: (name, net, instance).
+AMPLIFIER = ("amplifier", "sum", "xnin")
+LIMIT_A = ("limit_a", "limit_a", "xnka")
+LIMIT_B = ("limit_b", "limit_b", "xnkb")
+
+DUT_PORTS = "vdd 0 vc i0 ia1 ib1 ia2 ib2 ia_test ib_test"
+
+LOADS = """
+xda1 ia1 ia1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xda2 ia2 ia2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vta ia_test 0 0.4
+vtb ib_test 0 0.4
+vsup vdd 0 {vdd}
+"""
+
+BIAS_CELL = """
+vbias vdd_bias 0 {vdd}
+xbias vdd_bias 0 i0 bias_buf bias_test vga_bias
+xbbuf bias_buf bias_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vbtest bias_test 0 0.4
+"""
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_ngspice(deck_text, folder, name):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = Path(folder) / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
+    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if errors:
+        raise BenchError(f"ngspice reported errors on {deck.name}: {errors[0]}")
+    return result.stdout
+
+
+def read_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def need(values, name, deck):
+    if name not in values:
+        raise BenchError(f"{deck} printed no {name}")
+    return values[name]
+
+
+def operating_point(header, netlist, fixture, folder):
+    deck = f"""* vga_ctrl replica operating point
+{header}
+{netlist}
+{fixture}
+vc vc 0 0.7
+xdut {DUT_PORTS} {CELL}
+.control
+set num_threads=1
+op
+let vmid = v(xdut.vmid)
+let u = @m.xdut.xmr.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmr.msky130_fd_pr__nfet_01v8[vth]
+echo "vmid = $&vmid"
+echo "u = $&u"
+.endc
+.end
+"""
+    values = read_values(run_ngspice(deck, folder, "replica"))
+    return need(values, "vmid", "replica"), need(values, "u", "replica")
+
+
+def loop_gains(header, netlist_text, fixture, folder, loop, points, probes):
+    """Loop gain of one loop at each vc in points, with the probed node voltages at each."""
+    name, net, instance = loop
+    opened = Path(folder) / f"cells_{name}.spice"
+    opened.write_text(open_loop(netlist_text, CELL, net, [instance], close=CLOSING_INDUCTANCE))
+    blocks = []
+    for index, vc in enumerate(points):
+        blocks.append(f"alter vc dc = {vc:.6f}\nop")
+        for probe in probes:
+            blocks.append(f'let probe = v(xdut.{probe})\necho "{probe}_{index} = $&probe"')
+        blocks.append(f"ac dec 40 1 1e10\nwrdata {name}_{index}.txt v(xdut.{net}) v({net}_open)")
+    deck = f"""* vga_ctrl loop gain, opened at the gate of {instance}
+{header}
+.include {opened.resolve()}
+{fixture}
+vc vc 0 0.7
+xdut {DUT_PORTS} {net}_open {CELL}_open
+cinject drive {net}_open 1
+vinject drive 0 dc 0 ac 1
+.control
+set num_threads=1
+{chr(10).join(blocks)}
+.endc
+.end
+"""
+    values = read_values(run_ngspice(deck, folder, name))
+    results = []
+    for index, vc in enumerate(points):
+        node = {probe: need(values, f"{probe}_{index}", name) for probe in probes}
+        data = np.loadtxt(Path(folder) / f"{name}_{index}.txt", ndmin=2)
+        if data.shape[1] != 6:
+            raise BenchError(f"{name}_{index}.txt has {data.shape[1]} columns, expected 6")
+        returned = data[:, 1] + 1j * data[:, 2]
+        injected = data[:, 4] + 1j * data[:, 5]
+        results.append((vc, node, data[:, 0], -returned / injected))
+    return results
+
+
+def amplifier_margins(header, netlist_text, fixture, folder, points):
+    margins = []
+    for vc, node, freq, gain in loop_gains(
+        header, netlist_text, fixture, folder, AMPLIFIER, points, ["sum", "vmid", OUTPUT]
+    ):
+        if abs(node["sum"] - node["vmid"]) > RAIL_LIMIT:
+            raise BenchError(
+                f"amplifier railed at vc = {vc:.3f} V: summing node {node['sum']:.3f} V, "
+                f"Vmid {node['vmid']:.3f} V, output {node[OUTPUT]:.3f} V"
+            )
+        margins.append(phase_margin(freq, gain))
+    return margins
+
+
+def limit_margins(header, netlist_text, fixture, folder, vdd):
+    """The branch limits act at vc = vdd (M1) and vc = 0 (M2)."""
+    margins = []
+    for loop, level in ((LIMIT_A, vdd), (LIMIT_B, 0.0)):
+        net = loop[1]
+        for vc, node, freq, gain in loop_gains(header, netlist_text, fixture, folder, loop, [level], [net]):
+            if node[net] < LIMIT_ON:
+                raise BenchError(f"{net} at {node[net]:.3f} V with vc = {vc:.3f} V, so the limit is not acting")
+            margins.append(phase_margin(freq, gain))
+    return margins
+
+
+def settling_time(time, value, start, end):
+    """Time after start for value to stay within the band around its level at end."""
+    window = (time >= start) & (time <= end)
+    if window.sum() < 10:
+        raise BenchError("too few transient points in a settling window")
+    t, v = time[window], value[window]
+    tail = t >= end - 0.5e-6
+    final = v[tail].mean()
+    band = SETTLE_BAND * abs(final)
+    if np.ptp(v[tail]) > band:
+        raise BenchError(f"amplifier output still moving {np.ptp(v[tail]) * 1e3:.1f} mV at the end of a window")
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise BenchError("amplifier output never settled")
+    return t[last + 1] - start
+
+
+def recovery(header, netlist, fixture, folder, vmid):
+    times = [0.0, 4e-6, 14e-6, 18e-6, 28e-6]
+    levels = [0.3, vmid, 1.4, vmid]
+    pwl = [f"0 {levels[0]}"]
+    for when, level, before in zip(times[1:4], levels[1:], levels[:-1]):
+        pwl += [f"{when:.4g} {before:.6f}", f"{when + STEP_TIME:.4g} {level:.6f}"]
+    deck = f"""* vga_ctrl amplifier recovery from its rails
+{header}
+{netlist}
+{fixture}
+vc vc_source 0 pwl({' '.join(pwl)})
+rsource vc_source vc 1k
+xdut {DUT_PORTS} {CELL}
+.control
+set num_threads=1
+tran 2n {times[-1]:.4g} 0 5n
+wrdata recovery.txt v(xdut.{OUTPUT})
+.endc
+.end
+"""
+    run_ngspice(deck, folder, "recovery")
+    data = np.loadtxt(Path(folder) / "recovery.txt", ndmin=2)
+    time, output = data[:, 0], data[:, 1]
+    from_low = settling_time(time, output, times[1], times[2])
+    from_high = settling_time(time, output, times[3], times[4])
+    return from_low, from_high
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="ctrlamp_")
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not (header_path and netlist_path and vdd_text):
+        print("ctrlamp: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        vdd = float(vdd_text)
+        netlist_text = Path(netlist_path).read_text()
+        header = f".include {Path(header_path).resolve()}"
+        netlist = f".include {Path(netlist_path).resolve()}"
+
+        if not re.search(r"(?im)^\.subckt\s+vga_bias\s", netlist_text):
+            raise BenchError("vga_bias is not in the netlist; list it in the bench's cells")
+        fixture = LOADS + BIAS_CELL
+
+        vmid, u = operating_point(header, netlist, fixture, folder)
+        if not 0.05 < u < 0.5:
+            raise BenchError(f"replica overdrive {u:.3f} V is out of any sensible range")
+        print(f"vmid_v = {vmid:.4f}")
+        print(f"u_v = {u:.4f}")
+
+        for margin, unity in amplifier_margins(header, netlist_text, fixture, folder, [vmid - u, vmid, vmid + u]):
+            print(f"pm_deg = {margin:.2f}")
+            print(f"ugf_mhz = {unity / 1e6:.4g}")
+
+        for margin, unity in limit_margins(header, netlist_text, fixture, folder, vdd):
+            print(f"limit_pm_deg = {margin:.2f}")
+            print(f"limit_ugf_mhz = {unity / 1e6:.4g}")
+
+        from_low, from_high = recovery(header, netlist, fixture, folder, vmid)
+        print(f"ctrl_recovery_us = {max(from_low, from_high) * 1e6:.3f}")
+    except (BenchError, ValueError, OSError) as error:
+        print(f"ctrlamp: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+"""Loop-gain helpers: open a feedback loop in a SPICE subcircuit and read its phase margin."""
+
+import re
+
+import numpy as np
+
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "q": 3, "j": 3}
+
+
+def _logical_lines(text):
+    """Join SPICE continuation lines, keeping each statement whole."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def _split_comment(line):
+    for marker in (";", "$ "):
+        position = line.find(marker)
+        if position >= 0:
+            return line[:position], line[position:]
+    return line, ""
+
+
+def _node_span(tokens):
+    """Index range of the node tokens of an instance line."""
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        end = len(tokens)
+        for index, token in enumerate(tokens):
+            if "=" in token or token.lower() == "params:":
+                end = index
+                break
+        if end < 3:
+            raise ValueError(f"instance {tokens[0]} has no nodes")
+        return 1, end - 1
+    if kind not in NODE_COUNTS:
+        raise ValueError(f"instance {tokens[0]} is of a kind that open_loop does not parse")
+    count = NODE_COUNTS[kind]
+    if len(tokens) < 1 + count:
+        raise ValueError(f"instance {tokens[0]} has too few nodes")
+    return 1, 1 + count
+
+
+def open_loop(netlist_text, subckt, net, instances, close=None):
+    """Return the netlist with a copy of subckt, named subckt_open, in which the
+    listed instances connect to a new port net_open in place of net.
+
+    With close given (an inductance in henries), an inductor inside the copy joins
+    net and net_open again, so the loop stays closed at DC and opens for AC.
+    """
+    if not instances:
+        raise ValueError("no instance given to open the loop at")
+    lines = _logical_lines(netlist_text)
+    start = end = None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if start is None and head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt.lower():
+            start = index
+        elif start is not None and head == ".ends":
+            end = index
+            break
+    if start is None or end is None:
+        raise ValueError(f"subcircuit {subckt} not found whole in the netlist")
+
+    header = lines[start].split()
+    ports = [token for token in header[2:] if "=" not in token and token.lower() != "params:"]
+    is_port = net.lower() in (port.lower() for port in ports)
+    if not is_port and not any(
+        net.lower() in (token.lower() for token in _split_comment(line)[0].split())
+        for line in lines[start + 1:end]
+        if not line.lstrip().startswith("*")
+    ):
+        raise ValueError(f"net {net} does not occur in {subckt}")
+    new_port = f"{net}_open"
+    if new_port.lower() in (token.lower() for line in lines[start:end] for token in line.split()):
+        raise ValueError(f"net {new_port} already exists in {subckt}")
+    parameters = header[2 + len(ports):]
+    copy = [" ".join([".subckt", f"{subckt}_open"] + ports + [new_port] + parameters)]
+
+    wanted = {name.lower() for name in instances}
+    moved = set()
+    for line in lines[start + 1:end]:
+        body, comment = _split_comment(line)
+        body = re.sub(r"\s*=\s*", "=", body)
+        tokens = body.split()
+        if tokens and tokens[0].lower() in wanted:
+            first, last = _node_span(tokens)
+            hits = [i for i in range(first, last) if tokens[i].lower() == net.lower()]
+            if not hits:
+                raise ValueError(f"instance {tokens[0]} does not connect to {net}")
+            for i in hits:
+                tokens[i] = new_port
+            moved.add(tokens[0].lower())
+            line = " ".join(tokens) + (" " + comment if comment else "")
+        copy.append(line)
+    if close is not None:
+        if not close > 0:
+            raise ValueError("closing inductance must be positive")
+        copy.append(f"l{net}_close {net} {new_port} {close:g}")
+    copy.append(f".ends {subckt}_open")
+
+    missing = wanted - moved
+    if missing:
+        raise ValueError(f"instances not found in {subckt}: {', '.join(sorted(missing))}")
+    text = netlist_text if netlist_text.endswith("\n") else netlist_text + "\n"
+    return text + "\n".join(copy) + "\n"
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain.
+
+    gain is the complex return ratio T, with the closed loop at 1 / (1 + T), so a
+    negative-feedback loop has T > 0 at low frequency. Where |T| falls through
+    unity more than once, in either direction, the crossing with the least
+    margin is returned.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or gain.shape != freq.shape:
+        raise ValueError("frequency and gain must be one-dimensional and of equal length")
+    if freq.size < 2:
+        raise ValueError("at least two points are needed")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise ValueError("frequency or gain holds a value that is not finite")
+    if np.any(freq <= 0):
+        raise ValueError("frequencies must be positive")
+    order = np.argsort(freq)
+    freq, gain = freq[order], gain[order]
+    if np.any(np.diff(freq) == 0):
+        raise ValueError("repeated frequency")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise ValueError("loop gain is zero at some frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) >= 120.0:
+        raise ValueError(f"loop gain at the lowest frequency has phase {phase[0]:.0f} deg, not negative feedback")
+    if magnitude[0] <= 1.0:
+        raise ValueError("loop gain is below unity at the lowest frequency")
+
+    level = np.log(magnitude)
+    logf = np.log(freq)
+    results = []
+    for i in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        share = level[i] / (level[i] - level[i + 1])
+        crossing = logf[i] + share * (logf[i + 1] - logf[i])
+        angle = phase[i] + share * (phase[i + 1] - phase[i])
+        results.append((180.0 + angle, float(np.exp(crossing))))
+    if not results:
+        raise ValueError("loop gain never falls through unity")
+    margin, unity = min(results)
+    return float(margin), unity
