@@ -10,8 +10,8 @@ xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24   ; Ib/2, headroom at the limited Ib
-xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, a sixth of Ib/2, puts the 20 dB point near the stage-2 HD3 null
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 
 * IA/2 SOURCES
 xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold, Ia/16
@@ -20,24 +20,24 @@ xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26
 xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * IB/2 SINKS
-xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74   ; 9/8 of Ib/2, so the trim also spans Ib/2
-xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8, so the trim spans part of Ia/2 and of Ib/2
+xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * CMFB SENSE AND FOLD
-xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one load finger, 1/8
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one finger, half a load
 xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; the fold makes the loop negative
-xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long for gain at H
+xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the fold makes the loop negative
+xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; long for gain at H
 
 * CMFB REFERENCE
 xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; two load fingers, 1/4
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xch h vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22   ; 1 pF, dominant pole of the loop
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; Ib/8 at the load's finger density
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, what both sense fingers carry when the loads are right
+xch h vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF, dominant pole of the loop
 
 * TRIM
-xmtp outp h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; wide, so H stays near mid-supply
-xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmtp outp h vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   ; long, so the loop gain stays moderate
+xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * INPUT COMMON MODE
 xmpv vicm pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Ia/16
