@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: venv test gain sim signoff clean
+.PHONY: venv test gain sim signoff crossings clean
 
 venv: $(VENV)/.done
 
@@ -25,6 +25,15 @@ sim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# Shortest benches at the crossings beyond the five corners, by hand
+CROSSINGS := x_ss_lowrc_1v62_0c x_ff_highrc_1v98_70c x_ff_1v62_70c x_ss_highrc_1v98_0c
+crossings: venv
+	for corner in $(CROSSINGS); do \
+	  for bench in gain hd3 response cmfb ctrl_block startup; do \
+	    signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 | head -n 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first transistor-level cut was brought up, with its cause and the fix that went in.
+
+## Gain stage
+
+**Loads carried 23 % less than Ib/2.** The CMFB sense copies and the load replica were single narrow fingers, while the loads were two wide fingers. The pfet_01v8 threshold depends on finger width, so the "1/8 copies" were not 1/8. Fix: every load, sense and replica device is built from the same 1.25 um finger.
+
+**H sat near ground, with little loop gain.** With 2/1 trims the loop needed a Vsg of 1.4 V on the trims at 1.62 V, so H fell to 0.15 to 0.25 V and the NMOS fold output left saturation. Fix: wider trims (16/4), so H sits at 0.3 to 0.9 V over the corners.
+
+**CMFB loop gain fell below unity at ss, 70 C, minimum gain.** The 2/4 fold devices carried up to 15 uA there and the H node lost its impedance. Fix: 8/4 fold devices.
+
+**CMFB phase margin fell to 38 deg.** Giving the loads a smaller share of Ib raised the sense share and the loop gain. Fix: trims at L = 4 um and a larger H capacitor (4 pF in stage 1, 2 pF in stage 2).
+
+**Input noise 13.5 nV/rtHz.** The stage-1 pair (100/0.5, 50 um2) was dominated by flicker noise at 1 MHz, and the stage-1 Miller capacitance took 2.5 dB off the input coupling at maximum gain. Fix: a 250/1 stage-1 pair (stage 2 became its own cell, `vga_stage2`, with a small pair), and 10 pF with 1.2 Mohm at the input.
+
+**HD3 at the 20 dB point was -27.5 dBc.** Stage 2 dominates. Its pair in weak inversion compresses and its square-law loads expand; the two cancel where the pair-to-load current ratio is about 1.63, and the 20 dB point lay far from that null. Giving the loads a share 1/beta of Ib/2 (with the sinks and CMFB reference scaled alike) moves the null to Ia/Ib = 1.63/beta without changing the load overdrive, and raises the stage gain there. Fix so far: beta = 6 in stage 1 and 2 in stage 2 with a 50/0.5 stage-2 pair, which gives -38.8 to -50.1 dBc. The row is still open at ss, 1.62 V, 0 C, where stage 1's own HD3 limits the null depth to about -40.7 dBc.
+
+## Control stage
+
+**A series PMOS drain limit could not be built.** With |Vtp| at 1.0 to 1.1 V its gate would have had to sit below ground at ss, 1.62 V. Fix: the limit compares a copy of each branch current with a sink and clamps the M1 or M2 gate.
+
+**Mirror ratios were off by up to 20 %.** A 10/2 pfet copy of a 4/2 diode gave 2.0 instead of 2.5 (narrow-width threshold shift), and an nf = 8 nfet was 9 % off an nf = 1 unit. Fix: every ratio is built from one unit device.
+
+**The inverting amplifier output folded back near vc = vdd.** The feedback current through 2 x 100 kohm exceeded the 8 uA output sink, so Ib rose again. Fix: 200 kohm per resistor.
+
+**The branch-limit loops oscillated.** They had three poles within 50 dB of loop gain (phase margin -93 to -106 deg). Fix: 0.5 pF Miller capacitor from each limit node to its clamp gate.
+
+## Bias and test access
+
+**Start-up latch at ss, 1.62 V, 0 C.** The start-up device tied the PMOS gate to the NMOS gate, and the loop sat at 0.56 uA with start-up still on, because Vsg + Vgs at I0 exceeds 1.62 V. Fix: the start-up device pulls the PMOS gate to vss, and the sense device was enlarged.
+
+**trst_n was pumped high during power-up.** As vdd rises, the long pull-down channels draw charge from trst_n, so four devices gave 0.36 V and eight gave 0.8 V. Fix: sixteen 0.42/19 devices (about 300 nA at 1.98 V) and a 1 pF MIM capacitor on the pin.
+
+**The test-mode bench did not converge at the ss corners.** With 20 um pull-down devices both the operating point and the first transient step returned NaN, and a floating g1p node in the bench added to it. Fix: 19 um devices, and the coupling resistors to vicm1 in the bench.
+
+## Benches
+
+**The hd3 and tgc transients stopped with "timestep too small".** A vector computed after an `ac` run was destroyed with that plot before the `alter` that used it, so the tone amplitude became garbage. Fix: alter the source before `destroy all`, and carry values across plots in `set` variables.
+
+**The startup bench read 5 % low on the fast ramp.** Under the trapezoidal rule the ammeter current kept an offset while the other ramp was still moving. Fix: `option method=gear` in that deck.
+
+**`meas` does not work on a noise analysis.** Fix: the noise bench reads the spectrum at its 1 MHz point by index and prints the frequency it read.
