@@ -10,8 +10,8 @@ xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, a sixth of Ib/2, puts the 20 dB point near the stage-2 HD3 null
-xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.7 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, a sixth of Ib/2, puts the 20 dB point near the stage-2 HD3 null; L = 0.7 um for overdrive
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.7 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 
 * IA/2 SOURCES
 xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold, Ia/16
@@ -24,15 +24,15 @@ xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.5
 xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * CMFB SENSE AND FOLD
-xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one finger, half a load
-xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one finger, half a load
+xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the fold makes the loop negative
 xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; long for gain at H
 
 * CMFB REFERENCE
 xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; Ib/8 at the load's finger density
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, what both sense fingers carry when the loads are right
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.7 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; Ib/8 at the load's finger density
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.7 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, what both sense fingers carry when the loads are right
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF, dominant pole of the loop
 
 * TRIM

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Common-mode loop at vc = 1.4 V latched with the loads cut off, because the sensed current drove H directly (positive feedback).
      - Serious
      - The sensed load current is folded once through an NMOS mirror and compared at H with a PMOS copy of the reference.
-     - ``cmfb`` bench: H started at each rail at vc = 0.3 V, Vmid and 1.4 V, both stages, every corner. Planted fault ``cmfb_no_fold`` (gain_linear falls to 31 dB at tt).
+     - ``cmfb`` bench: H started at each rail at vc = 0.3 V, Vmid and 1.4 V, both stages, every corner. Planted fault ``cmfb_no_fold`` (gain_linear falls to 25 to 40 dB over the corners).
    * - R2
      - A model built on the Ia/Ib law is 7 to 13 dB off the transistors.
      - Serious
@@ -45,8 +45,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R7
      - Load headroom at minimum gain and HD3 at the 20 dB point could not both hold at ss 1.62 V 0 C.
      - Serious
-     - Each stage's loads carry a share 1/beta of Ib/2 (6 in stage 1, 2 in stage 2), which places the stage-2 HD3 null near the 20 dB point without cutting headroom. HD3 is still 1.2 dB short at ss 1.62 V 0 C.
-     - ``hd3`` row (open, -38.8 dBc worst), ``gain`` rows at ss_1v62_0c, crossings run below.
+     - Each stage's loads carry a share 1/beta of Ib/2 (6 in stage 1, 2 in stage 2), which places the stage-2 HD3 null near the 20 dB point without cutting headroom. The margin is thin: 1.3 dB at ss 1.62 V 0 C.
+     - ``hd3`` row (-41.3 dBc worst), ``gain`` rows at ss_1v62_0c, crossings run below.
    * - R8
      - Transmission gates at mid-supply passed a tenth of the test current.
      - Serious
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S1
      - u and the mirror diodes sized at ss 1.62 V 0 C with high resistors; with low resistors I0 rises and M1 could lose saturation.
      - Serious
-     - Checked, no change needed: at ss 1.62 V 0 C with low resistors I0 is 9.6 uA, u is 0.176 V, M1 keeps 278 mV of margin and the gain curve holds 43.2 dB within 1.5 dB.
+     - Checked, no change needed: at ss 1.62 V 0 C with low resistors I0 is 9.6 uA, u is 0.176 V, M1 keeps 278 mV of margin and the gain curve holds 43.5 dB within 1.5 dB.
      - Crossings run (``make crossings``), recorded below.
    * - S2
      - The bit order of the serial test code was not defined, so a tester and a controller could disagree.
@@ -119,30 +119,30 @@ The shortest bench of each block was run once outside CI at four crossings that 
      - M1 margin (mV)
      - I0 (uA)
    * - ss, low R and C, 1.62 V, 0 C
-     - 43.2
-     - -45.3
-     - 11.4
-     - 51.6
+     - 43.5
+     - -41.7
+     - 11.7
+     - 50.3
      - 278
      - 9.59
    * - ff, high R and C, 1.98 V, 70 C
-     - 47.1
-     - -42.0
-     - 6.2
-     - 67.3
+     - 46.3
+     - -44.9
+     - 6.1
+     - 67.4
      - 777
      - 7.25
    * - ff, low R and C, 1.62 V, 70 C
-     - 43.9
-     - -50.7
-     - 10.9
-     - 56.4
+     - 44.0
+     - -47.8
+     - 11.0
+     - 55.4
      - 328
      - 11.0
    * - ss, high R and C, 1.98 V, 0 C
-     - 46.6
-     - -41.6
+     - 45.9
+     - -43.4
      - 6.4
-     - 62.0
+     - 61.7
      - 704
      - 6.38

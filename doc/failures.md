@@ -14,7 +14,18 @@ Each entry is a failure met while the first transistor-level cut was brought up,
 
 **Input noise 13.5 nV/rtHz.** The stage-1 pair (100/0.5, 50 um2) was dominated by flicker noise at 1 MHz, and the stage-1 Miller capacitance took 2.5 dB off the input coupling at maximum gain. Fix: a 250/1 stage-1 pair (stage 2 became its own cell, `vga_stage2`, with a small pair), and 10 pF with 1.2 Mohm at the input.
 
-**HD3 at the 20 dB point was -27.5 dBc.** Stage 2 dominates. Its pair in weak inversion compresses and its square-law loads expand; the two cancel where the pair-to-load current ratio is about 1.63, and the 20 dB point lay far from that null. Giving the loads a share 1/beta of Ib/2 (with the sinks and CMFB reference scaled alike) moves the null to Ia/Ib = 1.63/beta without changing the load overdrive, and raises the stage gain there. Fix so far: beta = 6 in stage 1 and 2 in stage 2 with a 50/0.5 stage-2 pair, which gives -38.8 to -50.1 dBc. The row is still open at ss, 1.62 V, 0 C, where stage 1's own HD3 limits the null depth to about -40.7 dBc.
+**HD3 at the 20 dB point was -27.5 dBc.** Stage 2 dominates. Its pair in weak inversion compresses and its square-law loads expand, and the two cancel where the pair-to-load current ratio is about 1.63. The 20 dB point lay far from that null. Giving the loads a share 1/beta of Ib/2 (with the sinks and CMFB reference scaled alike) moves the null to Ia/Ib = 1.63/beta without changing the load overdrive, and raises the stage gain there. The sizings tried, with the HD3 at tt and at ss 1.62 V 0 C:
+
+| Sizing | tt | ss 1.62 V 0 C |
+|---|---|---|
+| beta = 1 in both stages | -27.5 dBc | -30.8 dBc |
+| beta = 2 in both stages | -32.4 dBc | not run |
+| beta = 2 in stage 1, 4 in stage 2 | -33.9 dBc | not run |
+| beta = 4 in stage 1, 2 in stage 2, stage-2 pair 50/0.5 | -41.1 dBc | -35.2 dBc |
+| beta = 6 in stage 1 | -45.3 dBc | -38.8 dBc |
+| as above, stage-1 loads at L = 0.7 um | -46.3 dBc | -41.3 dBc |
+
+The last sizing went in. At ss 1.62 V 0 C stage 1's own HD3 (about -44 dBc) limits the depth of the null, which is why the longer stage-1 loads helped there.
 
 ## Control stage
 
