@@ -30,20 +30,26 @@ def ngspice(folder, name, text):
 
 
 def value(log, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    match = re.search(rf"(?m)^{name}[ \t]*=[ \t]*(\S+)", log)
     if not match:
         raise RunError(f"no value {name} in the log")
-    return float(match[1])
+    try:
+        return float(match[1])
+    except ValueError:
+        raise RunError(f"{name} = {match[1]} is not a number") from None
 
 
 def fixture(top_name, extra_port=""):
     """The system fixture, with our own top cell in place of the one it includes."""
     text = (ROOT / "benches" / "fixture.sp").read_text()
-    text = re.sub(r"(?m)^\.include .*vga\.spice\s*$", "", text)
-    return re.sub(r"(?m)^(xdut .*) vga\s*$", rf"\1{extra_port} {top_name}", text)
+    text, includes = re.subn(r"(?m)^\.include .*vga\.spice\s*$", "", text)
+    text, instances = re.subn(r"(?m)^(xdut .*) vga\s*$", rf"\1{extra_port} {top_name}", text)
+    if includes != 1 or instances != 1:
+        raise RunError("the fixture no longer includes vga.spice once and instantiates vga once as xdut")
+    return text
 
 
-def header(folder):
+def header():
     return (f"* cmfb bench\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
 
 
@@ -59,7 +65,7 @@ def open_top(stage):
 
 
 def operating_point(folder, vc, tag):
-    text = header(folder) + (ROOT / "circuits" / "vga.spice").read_text() + fixture("vga")
+    text = header() + (ROOT / "circuits" / "vga.spice").read_text() + fixture("vga")
     text += f".param vcv={vc}\n.control\nset num_threads=1\nop\n"
     for stage, (instance, _) in STAGES.items():
         text += f"let h{stage} = v(xdut.{instance}.h)\necho \"h{stage} = $&h{stage}\"\n"
@@ -71,7 +77,7 @@ def operating_point(folder, vc, tag):
 def rail_start(folder, vc, rail, tag):
     """H of both stages forced to one rail at the start of a transient; returns H at its end."""
     level = "0" if rail == "low" else "{vdd}"
-    text = header(folder) + (ROOT / "circuits" / "vga.spice").read_text() + fixture("vga")
+    text = header() + (ROOT / "circuits" / "vga.spice").read_text() + fixture("vga")
     text += f".param vcv={vc}\n"
     text += ".ic " + " ".join(f"v(xdut.{instance}.h)={level}" for instance, _ in STAGES.values()) + "\n"
     text += ".control\nset num_threads=1\ntran 10n 30u\n"

@@ -1,5 +1,3 @@
-"""Control amplifier of vga_ctrl: loop gain at Vmid - u, Vmid and Vmid + u, and recovery from its rails."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Loop-gain helpers: open a feedback loop in a SPICE subcircuit and read its phase margin."""
-
 import re
 
 import numpy as np
