@@ -19,22 +19,22 @@ This is the first transistor-level cut. Every block is hand-written SPICE on nfe
 
 Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C). Every figure is from the schematic, in the CI run of `signoff run signoff/vga.toml`; none is extracted or from a model yet.
 
-| Row | Specification | Worst | Where | Status |
-|---|---|---|---|---|
-| Gain span at 2 MHz | at least 45 dB | 62.3 dB | ff 1.98 V 70 C | met |
-| Span within 1.5 dB of a line | at least 40 dB | 44.4 dB | ff 1.98 V 0 C | met |
-| Bandwidth at maximum gain | at least 5 MHz | 6.7 MHz | ss 1.62 V 0 C | met |
-| High-pass corner | at most 200 kHz | 125 kHz | ff 1.98 V 0 C | met |
-| Input noise, 1 MHz, maximum gain | at most 12 nV/rtHz | 10.9 nV/rtHz | ss 1.62 V 70 C | met |
-| HD3, 200 mVpp out, 2 MHz, 20 dB | at most -40 dBc | -41.3 dBc | ss 1.62 V 0 C | met |
-| Supply current, any `vc` | at most 1.1 mA (tt) | 0.49 mA | tt | met |
-| Mismatch, 30 samples, ss 0 and 70 C | 29 of 30 | 30 of 30 | both | met |
-| Time-gain ramp envelope span | at least 40 dB | 62.2 dB | ff 1.98 V 70 C | met |
-| CMFB phase margin, stage 1 and 2 | at least 45 deg | 56.6 deg | ss 1.62 V 0 C | met |
-| Control amplifier phase margin | at least 45 deg | 85.6 deg | ff 1.98 V 0 C | met |
-| Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | met |
-| Gain drift 0 to 70 C (stretch) | at most 3 dB | 6.5 dB | ss 1.62 V | missed |
-| Model agreement, controller rows | | | | not built |
+| Row | Specification | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Gain span at 2 MHz | at least 45 dB | 62.3 dB | ff 1.98 V 70 C | schematic | met |
+| Span within 1.5 dB of a line | at least 40 dB | 44.4 dB | ff 1.98 V 0 C | schematic | met |
+| Bandwidth at maximum gain | at least 5 MHz | 6.7 MHz | ss 1.62 V 0 C | schematic | met |
+| High-pass corner | at most 200 kHz | 125 kHz | ff 1.98 V 0 C | schematic | met |
+| Input noise, 1 MHz, maximum gain | at most 12 nV/rtHz | 10.9 nV/rtHz | ss 1.62 V 70 C | schematic | met |
+| HD3, 200 mVpp out, 2 MHz, 20 dB | at most -40 dBc | -41.3 dBc | ss 1.62 V 0 C | schematic | met |
+| Supply current, any `vc` | at most 1.1 mA (tt) | 0.49 mA | tt | schematic | met |
+| Mismatch, 30 samples, ss 0 and 70 C | 29 of 30 | 30 of 30 | both | schematic | met |
+| Time-gain ramp envelope span | at least 40 dB | 62.2 dB | ff 1.98 V 70 C | schematic | met |
+| CMFB phase margin, stage 1 and 2 | at least 45 deg | 56.6 deg | ss 1.62 V 0 C | schematic | met |
+| Control amplifier phase margin | at least 45 deg | 85.6 deg | ff 1.98 V 0 C | schematic | met |
+| Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | schematic | met |
+| Gain drift 0 to 70 C (stretch) | at most 3 dB | 6.5 dB | ss 1.62 V | schematic | missed |
+| Model agreement, controller rows | | | | | not built |
 
 At maximum gain the output reaches -40 dBc HD3 at 100 to 135 mVpp differential, so time-gain ramps keep the echo below that level there. The open rows, with their reasons, are listed in `signoff/pending`, which CI prints.
 
