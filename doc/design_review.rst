@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A gain reset starved the stage-2 tail for several microseconds.
      - Serious
      - Interstage couplings of 2 pF and 1 Mohm (about 2.4 us); vicm from a replica at the actual Ia.
-     - ``tgc`` bench reset-and-burst case, ``recovery_us`` (1.2 us at tt).
+     - ``tgc`` bench reset-and-burst case, ``recovery_us``: 4.2 us at tt, 1.7 to 7.7 us over the corners, so the 5 us target is missed at ss 1.62 V (5.2 us at 70 C, 7.7 us at 0 C). Listed in the pending file.
    * - R7
      - Load headroom at minimum gain and HD3 at the 20 dB point could not both hold at ss 1.62 V 0 C.
      - Serious

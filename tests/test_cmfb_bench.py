@@ -24,10 +24,14 @@ def test_fixture_swaps_the_top_cell():
     assert any(line.startswith("xdut ") and line.endswith(" hinj vga_open") for line in text.splitlines())
 
 
-def test_fixture_fails_without_its_instance(tmp_path, monkeypatch):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "fixture.sp").write_text(".include ../circuits/vga.spice\nvdd vdd 0 1.8\n")
+def project_with(tmp_path, monkeypatch, path, text):
+    (tmp_path / path).parent.mkdir(parents=True)
+    (tmp_path / path).write_text(text)
     monkeypatch.setattr(cmfb_bench, "ROOT", tmp_path)
+
+
+def test_fixture_fails_without_its_instance(tmp_path, monkeypatch):
+    project_with(tmp_path, monkeypatch, "benches/fixture.sp", ".include ../circuits/vga.spice\nvdd vdd 0 1.8\n")
     with pytest.raises(cmfb_bench.RunError):
         cmfb_bench.fixture("vga_open")
 
@@ -41,8 +45,6 @@ def test_open_top_opens_only_the_stage_asked_for():
 
 
 def test_open_top_fails_without_the_instance(tmp_path, monkeypatch):
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "vga.spice").write_text(".subckt vga a b\nxs9 a b vga_stage\n.ends\n")
-    monkeypatch.setattr(cmfb_bench, "ROOT", tmp_path)
+    project_with(tmp_path, monkeypatch, "circuits/vga.spice", ".subckt vga a b\nxs9 a b vga_stage\n.ends\n")
     with pytest.raises(cmfb_bench.RunError):
         cmfb_bench.open_top("1")

@@ -27,6 +27,8 @@ Each entry is a failure met while the first transistor-level cut was brought up,
 
 The last sizing went in. At ss 1.62 V 0 C stage 1's own HD3 (about -44 dBc) limits the depth of the null, which is why the longer stage-1 loads helped there.
 
+**Gain-reset recovery grew past its 5 us target at the slow corners.** After the load-share change the tgc reset case settles within 1 dB in 4.2 us at tt but 7.7 us at ss, 1.62 V, 0 C. Not fixed yet; the interstage time constants and the vicm replica's settling are the places to look.
+
 ## Control stage
 
 **A series PMOS drain limit could not be built.** With |Vtp| at 1.0 to 1.1 V its gate would have had to sit below ground at ss, 1.62 V. Fix: the limit compares a copy of each branch current with a sink and clamps the M1 or M2 gate.
