@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: venv test gain sim signoff crossings clean
+.PHONY: venv test gain sim signoff crossings layout plots clean
 
 venv: $(VENV)/.done
 
@@ -23,8 +23,19 @@ gain: venv
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
+
+# Drawn blocks: one Magic Tcl script per cell writes build/gds/CELL.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := vga_ctrl vga_stage
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && $(MAGIC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	test -s $@
 
 # Shortest benches at the crossings beyond the five corners, by hand
 CROSSINGS := x_ss_lowrc_1v62_0c x_ff_highrc_1v98_70c x_ff_1v62_70c x_ss_highrc_1v98_0c
