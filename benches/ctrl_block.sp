@@ -31,29 +31,37 @@ vtb ib_test 0 0.4
 set num_threads=1
 
 * SWEEP
+* The block is read through node voltages and source currents alone, so that the same deck
+* runs on the extracted cell, whose devices are renumbered.
 op
 let vdd_v = v(vdd)
 dc vc 0 $&vdd_v 2m
-let vmid_v = v(xdut.vmid)[0]
 let ia = i(va1)
 let ib = i(vb1)
 let ia0 = ia[0]
 let ib0 = ib[length(ib) - 1]
-meas dc ia_mid find i(va1) at=$&vmid_v
-meas dc ib_mid find i(vb1) at=$&vmid_v
+let balance = ia - ib
+meas dc vc_centre when balance=0
+meas dc ia_mid find i(va1) at=$&vc_centre
+meas dc ib_mid find i(vb1) at=$&vc_centre
+meas dc vmid_v find v(xdut.vmid) at=$&vc_centre
+meas dc gate_mid find v(xdut.gate_a) at=$&vc_centre
 let k_a = ia_mid / ia0 - 1
 let k_b = ib_mid / ib0 - 1
 let k_eff = (k_a + k_b) / 2
 
-* U FROM THE X = +-1 CURRENTS
+* X = +-1 FROM THE CURRENTS
 let ia_top = ia0 * (1 + 4 * k_a)
 let ib_top = ib0 * (1 + 4 * k_b)
 meas dc vc_top when i(va1)=$&ia_top rise=1
 meas dc vc_bottom when i(vb1)=$&ib_top fall=1
-let u_v = (vc_top - vc_bottom) / 2
+meas dc gate_top find v(xdut.gate_a) at=$&vc_top
+let vc_per_x_v = (vc_top - vc_bottom) / 2
+let u_v = gate_top - gate_mid
+let scale = u_v / vc_per_x_v
 
 * LAW ERROR INSIDE X = +-1
-let x = (v(vc) - vmid_v) / u_v
+let x = (v(vc) - vc_centre) / vc_per_x_v
 let ideal = (1 + k_eff * (1 + x)^2) / (1 + k_eff * (1 - x)^2)
 let err = abs(20 * log10((ia / ib) / ideal))
 let inside = (x ge -1) and (x le 1)
@@ -66,23 +74,40 @@ let ib_max_ua = vecmax(ib) * 1e6
 let law_monotonic = (vecmin(deriv(ia)) gt -1e-8) and (vecmax(deriv(ib)) lt 1e-8)
 
 echo "vmid_v = $&vmid_v"
+echo "vc_centre_v = $&vc_centre"
+echo "vc_per_x_v = $&vc_per_x_v"
 echo "u_v = $&u_v"
+echo "scale = $&scale"
 echo "k_eff = $&k_eff"
 echo "law_err_db = $&law_err_db"
 echo "ia_max_ua = $&ia_max_ua"
 echo "ib_max_ua = $&ib_max_ua"
 echo "law_monotonic = $&law_monotonic"
 
-* M1 AT X = 1
-let vc_x1 = vmid_v + u_v
-alter vc dc = $&vc_x1
+* HEADROOM AT X = 1
+* Saturation margins are taken against the overdrive, with the threshold read from the replica
+* as Vmid - u. Overdrive is above vdsat, so the margins err low.
+let vth_v = vmid_v - u_v
+alter vc dc = $&vc_top
 op
-let m1_sat_margin_mv = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let m1_sat_margin_mv = (v(xdut.diode_a) - v(xdut.gate_a) + dc1.vth_v) * 1000
 echo "m1_sat_margin_mv = $&m1_sat_margin_mv"
 
+* AMPLIFIER TAIL OVER THE CONTROL RANGE
+set tail_margin = 1
+foreach level 0.3 $&dc1.vc_centre 1.4
+  alter vc dc = $level
+  op
+  let margin = v(xdut.tail) - v(i0) + dc1.vth_v
+  if margin < $tail_margin
+    set tail_margin = "$&margin"
+  end
+end
+let tail_margin_mv = $tail_margin * 1000
+echo "tail_margin_mv = $&tail_margin_mv"
+
 * SUPPLY AT VMID
-let vc_x0 = dc1.vmid_v
-alter vc dc = $&vc_x0
+alter vc dc = $&dc1.vc_centre
 op
 let ictrl_ua = (-i(vsup) - i(va1) - i(vb1) - i(va2) - i(vb2)) * 1e6
 let i0_ua = i(vi0) * 1e6

@@ -4,20 +4,19 @@
 * their mismatch by area. Units of different widths do not ratio in this kit (narrow-width shift).
 
 * I0 INPUT AND COPIES
-xni0 i0 i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8   ; 1 uA per unit at I0
-xnca diode_a i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; I0c = I0/8
-xncb diode_b i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; I0c = I0/8
-xnrf bias_p i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; I0c for the replica feed
-xnla limit_a i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2   ; trips at a diode current of (1 + 6k) I0c
-xnlb limit_b i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2   ; trips at a diode current of (1 + 6k) I0c
-xntl tail i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4   ; I0/2 tail
-xnsk vc_inv i0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8   ; I0, above the feedback current at vc = vdd
+xni0 i0 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8   ; 1 uA per unit at I0, W = 4 um for a low Vdsat in every copy
+xnca diode_a i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I0c = I0/8
+xncb diode_b i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I0c = I0/8
+xnrf bias_p i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I0c for the replica feed
+xnla limit_a i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   ; trips at a diode current of (1 + 6k) I0c
+xnlb limit_b i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   ; trips at a diode current of (1 + 6k) I0c
+xntl tail i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4   ; I0/2 tail
+xnsk vc_inv i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8   ; I0, above the feedback current at vc = vdd
 
 * VMID REPLICA
 xprb bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   ; two units
 xprf vmid bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5   ; five units, k = 5/2
 xmr vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; copy of M1 at k I0c
-cwm vmid vss 20f   ; wire load estimate
 
 * CONTROL PAIR
 xm1 diode_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; long for square law and matching, W for u near 0.18 V
@@ -29,7 +28,6 @@ xpa1 ia1 diode_a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xpa2 ia2 diode_a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16   ; Ia/8
 xpta fold_a diode_a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8   ; half, to the test fold
 xpla limit_a diode_a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2   ; 1/8, to the limit comparison
-cwda diode_a vss 30f   ; wire load estimate
 
 * IB MIRROR
 xpdb diode_b diode_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16   ; same as the Ia diode
@@ -37,7 +35,6 @@ xpb1 ib1 diode_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xpb2 ib2 diode_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16   ; Ib/8
 xptb fold_b diode_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8   ; half, to the test fold
 xplb limit_b diode_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2   ; 1/8, to the limit comparison
-cwdb diode_b vss 30f   ; wire load estimate
 
 * TEST FOLDS
 * An unselected test sink has no path at its drain and draws nothing.
@@ -46,28 +43,36 @@ xnta ia_test fold_a vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=1
 xnfb fold_b fold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; fold diode
 xntb ib_test fold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4   ; Ib/4, saturated at 0.2 V up to the limit
 
+* CONTROL SCALING
+* vc reaches the pair through a string of matched units: two to gate_a, one on to the summing node,
+* which the amplifier holds at Vmid, and one back to vc_inv. So gate_a - Vmid = (vc - Vc0)/3 and
+* vc_inv - Vmid = -(gate_a - Vmid) exactly, whatever the current pulled at gate_a. The sink at
+* gate_a sets Vc0 = Vmid + 2 R Ish, which centres the law in the control range.
+xrs1 vc scale gate_a sky130_fd_pr__res_high_po_0p35 l=200   ; unit, about 225 kohm
+xrs2 scale gate_a vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
+xrs3 gate_a sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
+xrs4 sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, feedback
+xrs5 vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, lets the clamp pull gate_b
+xns1 gate_a i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three stacked units, Ish near I0/24
+xns2 shift_1 i0 shift_2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 shift_2 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * BRANCH LIMITS
-* Each control gate is fed through a resistor. When the 1/8 copy of a mirror diode current exceeds
-* its reference sink, the limit node rises and its clamp pulls that gate down, which holds the
-* branch near 1.5 times its x = 1 current for vc anywhere from 0 to vdd.
-xrga vc gate_a vss sky130_fd_pr__res_high_po_0p35 l=100   ; 100 kohm, clamp current under 10 uA at vc = vdd
-xrgb vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; same as the M1 side
+* When the 1/8 copy of a mirror diode current exceeds its reference sink, the limit node rises and
+* its clamp pulls that gate down, which holds the branch near 1.5 times its x = 1 current for vc
+* anywhere from 0 to vdd. Clamping gate_a also raises vc_inv, so both branches hold together.
 xnka gate_a limit_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xnkb gate_b limit_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xcka limit_a gate_a sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; Miller, limit node dominant
 xckb limit_b gate_b sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; Miller, limit node dominant
-cwga gate_a vss 10f   ; wire load estimate
 
 * INVERTING AMPLIFIER
 * The device on the summing node drains into the mirror diode, which makes it the inverting input.
-xrin vc sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; 200 kohm, matched pair
-xrfb sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; 200 kohm, matched pair
-xnin mirror sum tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; small gate keeps the summing-node pole high
-xnip first vmid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; same as the inverting input
+xnin mirror sum tail vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=41.28 ps=51.6   ; weak inversion, so the tail keeps its drain margin at Vmid
+xnip first vmid tail vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=41.28 ps=51.6   ; same as the inverting input
 xpld mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; load unit
 xplo first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; load unit
 xpout vc_inv first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4   ; four load units, I0 at balance
 xrz first comp vss sky130_fd_pr__res_high_po_0p35 l=20   ; 20 kohm nulling resistor
 xcm comp vc_inv sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF, crossover near 2.5 MHz
-cwo vc_inv vss 20f   ; wire load estimate
 .ends

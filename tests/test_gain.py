@@ -15,6 +15,7 @@ def test_linear_span_reaches_40_db(run_post):
             "slope_db_per_v": 60,
             "vc_low": 0.45,
             "vc_high": 1.25,
+            "window_v": 0.8,
         }
     )
 

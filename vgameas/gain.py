@@ -14,6 +14,7 @@ def main():
     print_figure("slope_db_per_v", fit.slope_db_per_v)
     print_figure("vc_low", fit.vc_low)
     print_figure("vc_high", fit.vc_high)
+    print_figure("window_v", fit.vc_high - fit.vc_low)
 
 
 if __name__ == "__main__":
