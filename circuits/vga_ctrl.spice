@@ -52,8 +52,8 @@ xrs1 vc scale gate_a sky130_fd_pr__res_high_po_0p35 l=200   ; unit, about 225 ko
 xrs2 scale gate_a vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs3 gate_a sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs4 sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, feedback
-xrs5 vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, lets the clamp pull gate_b
-xns1 gate_a i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three stacked units, Ish near I0/24
+xrs5 vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; lets the clamp pull gate_b; half a unit damps the limit loop against the live amplifier output
+xns1 gate_a i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three stacked units, Ish near I0/28, so Vc0 sits about 0.13 V above Vmid
 xns2 shift_1 i0 shift_2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns3 shift_2 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -63,8 +63,8 @@ xns3 shift_2 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 * anywhere from 0 to vdd. Clamping gate_a also raises vc_inv, so both branches hold together.
 xnka gate_a limit_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xnkb gate_b limit_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
-xcka limit_a gate_a sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; Miller, limit node dominant
-xckb limit_b gate_b sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; Miller, limit node dominant
+xcka limit_a gate_a sky130_fd_pr__cap_mim_m3_1 w=24 l=24   ; 1.2 pF Miller, limit node dominant
+xckb limit_b gate_b sky130_fd_pr__cap_mim_m3_1 w=24 l=24   ; 1.2 pF Miller, limit node dominant
 
 * INVERTING AMPLIFIER
 * The device on the summing node drains into the mirror diode, which makes it the inverting input.

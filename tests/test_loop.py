@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vgameas.loop import open_loop, phase_margin
+from vgameas.loop import gates_on, open_loop, phase_margin
 
 CASES = Path(__file__).parent / "cases"
 
@@ -120,7 +120,29 @@ def test_text_input_fails():
         phase_margin(["1", "x"], [10.0, 0.1])
 
 
+def test_phase_risen_past_zero_wraps_to_small_margin():
+    freq = np.logspace(3, 8, 501)
+    gain = piecewise(freq, [1e3, 1e6, 1e7, 1e8], [30, 10, -10, -30], [0, 120, 190, 240])
+    margin, unity = phase_margin(freq, gain)
+    assert unity == pytest.approx(np.sqrt(1e6 * 1e7), rel=0.02)
+    assert margin == pytest.approx(-25, abs=1)
+
+
 # OPEN LOOP
+
+def test_gates_on_finds_gate_by_connection():
+    text = (CASES / "loop_amp.spice").read_text()
+    assert gates_on(text, "amp", "sum") == ["xn1"]
+    assert gates_on(text, "amp", "ref") == ["xn2"]
+
+
+def test_gates_on_ignores_drain_and_resistor():
+    text = (CASES / "loop_amp.spice").read_text()
+    with pytest.raises(ValueError, match="no MOS gate"):
+        gates_on(text, "amp", "out")
+    with pytest.raises(ValueError, match="not found"):
+        gates_on(text, "nothere", "sum")
+
 
 def test_open_loop_moves_gate_only():
     text = (CASES / "loop_amp.spice").read_text()

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vgameas.loop import open_loop, phase_margin
+from vgameas.loop import gates_on, open_loop, phase_margin
 
 CELL = "vga_ctrl"
 OUTPUT = "vc_inv"
@@ -17,16 +17,18 @@ SETTLE_BAND = 0.01
 STEP_TIME = 10e-9
 CLOSING_INDUCTANCE = 1e9
 
-# Each loop opens at the gate of one device: (name, net, instance).
-AMPLIFIER = ("amplifier", "sum", "xnin")
-LIMIT_A = ("limit_a", "limit_a", "xnka")
-LIMIT_B = ("limit_b", "limit_b", "xnkb")
+# Each loop opens at the gates on one net, found by connection: (name, net).
+AMPLIFIER = ("amplifier", "sum")
+LIMIT_A = ("limit_a", "limit_a")
+LIMIT_B = ("limit_b", "limit_b")
 
 DUT_PORTS = "vdd 0 vc i0 ia1 ib1 ia2 ib2 ia_test ib_test"
 
 LOADS = """
-xda1 ia1 ia1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdb1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vma1 ia1 da1 0
+vmb1 ib1 db1 0
+xda1 da1 da1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb1 db1 db1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xda2 ia2 ia2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdb2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vta ia_test 0 0.4
@@ -75,8 +77,9 @@ def need(values, name, deck):
     return values[name]
 
 
-def operating_point(header, netlist, fixture, folder):
-    deck = f"""* vga_ctrl replica operating point
+def operating_point(header, netlist, fixture, folder, vdd):
+    """Vmid, and the centre of the law in vc, where the two branch currents are equal."""
+    deck = f"""* vga_ctrl law centre
 {header}
 {netlist}
 {fixture}
@@ -84,30 +87,32 @@ vc vc 0 0.7
 xdut {DUT_PORTS} {CELL}
 .control
 set num_threads=1
-op
-let vmid = v(xdut.vmid)
-let u = @m.xdut.xmr.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmr.msky130_fd_pr__nfet_01v8[vth]
+dc vc 0 {vdd:.4f} 2m
+let balance = i(vma1) - i(vmb1)
+meas dc vc_centre when balance=0
+meas dc vmid find v(xdut.vmid) at=$&vc_centre
+echo "vc_centre = $&vc_centre"
 echo "vmid = $&vmid"
-echo "u = $&u"
 .endc
 .end
 """
-    values = read_values(run_ngspice(deck, folder, "replica"))
-    return need(values, "vmid", "replica"), need(values, "u", "replica")
+    values = read_values(run_ngspice(deck, folder, "centre"))
+    return need(values, "vmid", "centre"), need(values, "vc_centre", "centre")
 
 
 def loop_gains(header, netlist_text, fixture, folder, loop, points, probes):
     """Loop gain of one loop at each vc in points, with the probed node voltages at each."""
-    name, net, instance = loop
+    name, net = loop
     opened = Path(folder) / f"cells_{name}.spice"
-    opened.write_text(open_loop(netlist_text, CELL, net, [instance], close=CLOSING_INDUCTANCE))
+    instances = gates_on(netlist_text, CELL, net)
+    opened.write_text(open_loop(netlist_text, CELL, net, instances, close=CLOSING_INDUCTANCE))
     blocks = []
     for index, vc in enumerate(points):
         blocks.append(f"alter vc dc = {vc:.6f}\nop")
         for probe in probes:
             blocks.append(f'let probe = v(xdut.{probe})\necho "{probe}_{index} = $&probe"')
         blocks.append(f"ac dec 40 1 1e10\nwrdata {name}_{index}.txt v(xdut.{net}) v({net}_open)")
-    deck = f"""* vga_ctrl loop gain, opened at the gate of {instance}
+    deck = f"""* vga_ctrl loop gain, opened at the gates on {net}
 {header}
 .include {opened.resolve()}
 {fixture}
@@ -180,9 +185,9 @@ def settling_time(time, value, start, end):
     return t[last + 1] - start
 
 
-def recovery(header, netlist, fixture, folder, vmid):
+def recovery(header, netlist, fixture, folder, centre):
     times = [0.0, 4e-6, 14e-6, 18e-6, 28e-6]
-    levels = [0.3, vmid, 1.4, vmid]
+    levels = [0.3, centre, 1.4, centre]
     pwl = [f"0 {levels[0]}"]
     for when, level, before in zip(times[1:4], levels[1:], levels[:-1]):
         pwl += [f"{when:.4g} {before:.6f}", f"{when + STEP_TIME:.4g} {level:.6f}"]
@@ -226,13 +231,14 @@ def main():
             raise BenchError("vga_bias is not in the netlist; list it in the bench's cells")
         fixture = LOADS + BIAS_CELL
 
-        vmid, u = operating_point(header, netlist, fixture, folder)
-        if not 0.05 < u < 0.5:
-            raise BenchError(f"replica overdrive {u:.3f} V is out of any sensible range")
+        vmid, centre = operating_point(header, netlist, fixture, folder, vdd)
+        if not 0.3 < centre < 1.4:
+            raise BenchError(f"the law is centred at vc = {centre:.3f} V, outside the control range")
         print(f"vmid_v = {vmid:.4f}")
-        print(f"u_v = {u:.4f}")
+        print(f"vc_centre_v = {centre:.4f}")
 
-        for margin, unity in amplifier_margins(header, netlist_text, fixture, folder, [vmid - u, vmid, vmid + u]):
+        # The scaled control input keeps the amplifier off its rails over the whole control range
+        for margin, unity in amplifier_margins(header, netlist_text, fixture, folder, [0.3, centre, 1.4]):
             print(f"pm_deg = {margin:.2f}")
             print(f"ugf_mhz = {unity / 1e6:.4g}")
 
@@ -240,7 +246,7 @@ def main():
             print(f"limit_pm_deg = {margin:.2f}")
             print(f"limit_ugf_mhz = {unity / 1e6:.4g}")
 
-        from_low, from_high = recovery(header, netlist, fixture, folder, vmid)
+        from_low, from_high = recovery(header, netlist, fixture, folder, centre)
         print(f"ctrl_recovery_us = {max(from_low, from_high) * 1e6:.3f}")
     except (BenchError, ValueError, OSError) as error:
         print(f"ctrlamp: {error}", file=sys.stderr)

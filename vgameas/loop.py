@@ -44,16 +44,7 @@ def _node_span(tokens):
     return 1, 1 + count
 
 
-def open_loop(netlist_text, subckt, net, instances, close=None):
-    """Return the netlist with a copy of subckt, named subckt_open, in which the
-    listed instances connect to a new port net_open in place of net.
-
-    With close given (an inductance in henries), an inductor inside the copy joins
-    net and net_open again, so the loop stays closed at DC and opens for AC.
-    """
-    if not instances:
-        raise ValueError("no instance given to open the loop at")
-    lines = _logical_lines(netlist_text)
+def _subckt_lines(lines, subckt):
     start = end = None
     for index, line in enumerate(lines):
         tokens = line.split()
@@ -67,6 +58,44 @@ def open_loop(netlist_text, subckt, net, instances, close=None):
             break
     if start is None or end is None:
         raise ValueError(f"subcircuit {subckt} not found whole in the netlist")
+    return start, end
+
+
+def gates_on(netlist_text, subckt, net):
+    """Names of the MOS instances in subckt whose gate is net.
+
+    This finds a loop's break by connection, so it holds for an extracted cell, whose
+    devices are renumbered. A MOS instance is an x line whose model name contains "fet",
+    with its nodes in the order drain, gate, source, body.
+    """
+    lines = _logical_lines(netlist_text)
+    start, end = _subckt_lines(lines, subckt)
+    found = []
+    for line in lines[start + 1:end]:
+        body = re.sub(r"\s*=\s*", "=", _split_comment(line)[0])
+        tokens = body.split()
+        if not tokens or tokens[0][0].lower() != "x":
+            continue
+        first, last = _node_span(tokens)
+        model = tokens[last]
+        if "fet" in model.lower() and last - first == 4 and tokens[first + 1].lower() == net.lower():
+            found.append(tokens[0])
+    if not found:
+        raise ValueError(f"no MOS gate on net {net} in {subckt}")
+    return found
+
+
+def open_loop(netlist_text, subckt, net, instances, close=None):
+    """Return the netlist with a copy of subckt, named subckt_open, in which the
+    listed instances connect to a new port net_open in place of net.
+
+    With close given (an inductance in henries), an inductor inside the copy joins
+    net and net_open again, so the loop stays closed at DC and opens for AC.
+    """
+    if not instances:
+        raise ValueError("no instance given to open the loop at")
+    lines = _logical_lines(netlist_text)
+    start, end = _subckt_lines(lines, subckt)
 
     header = lines[start].split()
     ports = [token for token in header[2:] if "=" not in token and token.lower() != "params:"]
@@ -152,7 +181,8 @@ def phase_margin(freq, gain):
         share = level[i] / (level[i] - level[i + 1])
         crossing = logf[i] + share * (logf[i + 1] - logf[i])
         angle = phase[i] + share * (phase[i + 1] - phase[i])
-        results.append((180.0 + angle, float(np.exp(crossing))))
+        margin = (180.0 + angle + 180.0) % 360.0 - 180.0  # a phase that rose past zero wraps
+        results.append((margin, float(np.exp(crossing))))
     if not results:
         raise ValueError("loop gain never falls through unity")
     margin, unity = min(results)
