@@ -44,27 +44,29 @@ xnfb fold_b fold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 xntb ib_test fold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4   ; Ib/4, saturated at 0.2 V up to the limit
 
 * CONTROL SCALING
-* vc reaches the pair through a string of matched units: two to gate_a, one on to the summing node,
-* which the amplifier holds at Vmid, and one back to vc_inv. So gate_a - Vmid = (vc - Vc0)/3 and
-* vc_inv - Vmid = -(gate_a - Vmid) exactly, whatever the current pulled at gate_a. The sink at
-* gate_a sets Vc0 = Vmid + 2 R Ish, which centres the law in the control range.
-xrs1 vc scale gate_a sky130_fd_pr__res_high_po_0p35 l=200   ; unit, about 225 kohm
-xrs2 scale gate_a vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
-xrs3 gate_a sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
+* vc reaches the pair through a string of matched units: two to the tap, one on to the summing node,
+* which the amplifier holds at Vmid, and one back to vc_inv. So tap - Vmid = (vc - Vc0)/3 and
+* vc_inv - Vmid = -(tap - Vmid) exactly, whatever the current pulled at the tap. The sink at the
+* tap sets Vc0 = Vmid + 2 R Ish, which centres the law in the control range. Each gate hangs on
+* its node through its own resistor, so a clamp moves its gate without reaching the amplifier.
+xrs1 vc scale vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, about 225 kohm
+xrs2 scale tap vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
+xrs3 tap sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs4 sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, feedback
-xrs5 vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; lets the clamp pull gate_b; half a unit damps the limit loop against the live amplifier output
-xns1 gate_a i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three stacked units, Ish near I0/28, so Vc0 sits about 0.13 V above Vmid
+xrga tap gate_a vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
+xrgb vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
+xns1 tap i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three stacked units, Ish near I0/28, so Vc0 sits about 0.13 V above Vmid
 xns2 shift_1 i0 shift_2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns3 shift_2 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BRANCH LIMITS
 * When the 1/8 copy of a mirror diode current exceeds its reference sink, the limit node rises and
 * its clamp pulls that gate down, which holds the branch near 1.5 times its x = 1 current for vc
-* anywhere from 0 to vdd. Clamping gate_a also raises vc_inv, so both branches hold together.
+* anywhere from 0 to vdd. Beyond x = 1 the other device is below threshold, so its branch stays low.
 xnka gate_a limit_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xnkb gate_b limit_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
-xcka limit_a gate_a sky130_fd_pr__cap_mim_m3_1 w=24 l=24   ; 1.2 pF Miller, limit node dominant
-xckb limit_b gate_b sky130_fd_pr__cap_mim_m3_1 w=24 l=24   ; 1.2 pF Miller, limit node dominant
+xcka limit_a vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, limit node dominant
+xckb limit_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, limit node dominant
 
 * INVERTING AMPLIFIER
 * The device on the summing node drains into the mirror diode, which makes it the inverting input.

@@ -18,9 +18,11 @@ STEP_TIME = 10e-9
 CLOSING_INDUCTANCE = 1e9
 
 # Each loop opens at the gates on one net, found by connection: (name, net).
+# The limit loops open at the control device's own gate, because the Miller capacitor spans
+# the clamp, and a break at the clamp gate would leave it across the break.
 AMPLIFIER = ("amplifier", "sum")
-LIMIT_A = ("limit_a", "limit_a")
-LIMIT_B = ("limit_b", "limit_b")
+LIMIT_A = ("limit_a", "gate_a")
+LIMIT_B = ("limit_b", "gate_b")
 
 DUT_PORTS = "vdd 0 vc i0 ia1 ib1 ia2 ib2 ia_test ib_test"
 
@@ -154,14 +156,16 @@ def amplifier_margins(header, netlist_text, fixture, folder, points):
 
 
 def limit_margins(header, netlist_text, fixture, folder, vdd):
-    """The branch limits act at vc = vdd (M1) and vc = 0 (M2)."""
-    margins = []
+    """Margins of the branch limits where they act, at vc = vdd (M1) and vc = 0 (M2).
+
+    A limit whose node stays low at its end of the range never acts there, so that loop does
+    not exist and has no margin; it is reported as not acting.
+    """
+    margins = {}
     for loop, level in ((LIMIT_A, vdd), (LIMIT_B, 0.0)):
-        net = loop[1]
-        for vc, node, freq, gain in loop_gains(header, netlist_text, fixture, folder, loop, [level], [net]):
-            if node[net] < LIMIT_ON:
-                raise BenchError(f"{net} at {node[net]:.3f} V with vc = {vc:.3f} V, so the limit is not acting")
-            margins.append(phase_margin(freq, gain))
+        name = loop[0]
+        for vc, node, freq, gain in loop_gains(header, netlist_text, fixture, folder, loop, [level], [name]):
+            margins[name] = phase_margin(freq, gain) if node[name] >= LIMIT_ON else None
     return margins
 
 
@@ -238,13 +242,15 @@ def main():
         print(f"vc_centre_v = {centre:.4f}")
 
         # The scaled control input keeps the amplifier off its rails over the whole control range
-        for margin, unity in amplifier_margins(header, netlist_text, fixture, folder, [0.3, centre, 1.4]):
+        for margin, unity in amplifier_margins(header, netlist_text, fixture, folder, [0.0, 0.3, centre, 1.4, vdd]):
             print(f"pm_deg = {margin:.2f}")
             print(f"ugf_mhz = {unity / 1e6:.4g}")
 
-        for margin, unity in limit_margins(header, netlist_text, fixture, folder, vdd):
-            print(f"limit_pm_deg = {margin:.2f}")
-            print(f"limit_ugf_mhz = {unity / 1e6:.4g}")
+        for name, result in limit_margins(header, netlist_text, fixture, folder, vdd).items():
+            print(f"{name}_acting = {0 if result is None else 1}")
+            if result is not None:
+                print(f"limit_pm_deg = {result[0]:.2f}")
+                print(f"limit_ugf_mhz = {result[1] / 1e6:.4g}")
 
         from_low, from_high = recovery(header, netlist, fixture, folder, centre)
         print(f"ctrl_recovery_us = {max(from_low, from_high) * 1e6:.3f}")
