@@ -37,13 +37,20 @@ xsp g1p en_short vicm1 vicm1 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=
 xsn g1n en_short vicm1 vicm1 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * CURRENT ROUTES
+* Each route is a transmission gate. With atest held at 0.4 V the NMOS half carries the current,
+* and the PMOS half, on the complementary enable, carries the upper part of the pin's range.
 xsia atest en_ia ia vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; under 100 mV at 25 uA, ss 1.62 V 0 C
+xqia atest ia_b ia vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsib atest en_ib ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqib atest ib_b ib vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsi0 atest en_i0 i0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqi0 atest i0_b i0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMMON-MODE ROUTES
 xsc1 atest en_cm1 cm1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; meter load only, still conducts at 0.7 V
+xqc1 atest cm1_b cm1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsc2 atest en_cm2 cm2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqc2 atest cm2_b cm2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET PULL-DOWN
 * Sixteen long devices in series hold the pull-down near 300 nA at 1.98 V. Their channels draw charge
