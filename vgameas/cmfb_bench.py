@@ -5,11 +5,10 @@ import sys
 from pathlib import Path
 
 from vgameas.data import read_table
-from vgameas.loop import open_loop, phase_margin
+from vgameas.loop import gates_on, open_loop, phase_margin
 
 ROOT = Path.cwd()
 STAGES = {"1": ("xs1", "vga_stage"), "2": ("xs2", "vga_stage2")}
-TRIMS = ["xmtp", "xmtn"]
 RAIL_MARGIN = 0.1       # H closer than this to a rail counts as railed
 SETTLE_TOLERANCE = 0.02  # volts between the settled H and its operating point
 
@@ -69,9 +68,9 @@ def operating_point(folder, vc, tag):
     text += f".param vcv={vc}\n.control\nset num_threads=1\nop\n"
     for stage, (instance, _) in STAGES.items():
         text += f"let h{stage} = v(xdut.{instance}.h)\necho \"h{stage} = $&h{stage}\"\n"
-    text += "let vmid = v(xdut.xctrl.vmid)\necho \"vmid = $&vmid\"\n.endc\n.end\n"
+    text += ".endc\n.end\n"
     log = ngspice(folder, f"op_{tag}", text)
-    return {name: value(log, name) for name in ("h1", "h2", "vmid")}
+    return {name: value(log, name) for name in ("h1", "h2")}
 
 
 def rail_start(folder, vc, rail, tag):
@@ -91,7 +90,8 @@ def rail_start(folder, vc, rail, tag):
 def loop_gain(folder, vc, stage, tag):
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cell = STAGES[stage][1]
-    opened = open_loop(cells, cell, "h", TRIMS, close=1e6)
+    # The trim devices are the gates on H, found by connection, so an extracted stage opens too
+    opened = open_loop(cells, cell, "h", gates_on(cells, cell, "h"), close=1e6)
     text = f"* cmfb loop\n.include {os.environ['SIGNOFF_HEADER']}\n" + opened + open_top(stage)
     text += fixture("vga_open", " hinj")
     text += f".param vcv={vc}\ncinj hinj hsrc 1\nvinj hsrc 0 dc 0 ac 1\n"
@@ -106,8 +106,7 @@ def loop_gain(folder, vc, stage, tag):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    middle = operating_point(folder, 0.85, "probe")["vmid"]
-    for tag, vc in (("min", 0.3), ("mid", middle), ("max", 1.4)):
+    for tag, vc in (("min", 0.3), ("mid", 0.85), ("max", 1.4)):
         point = operating_point(folder, vc, tag)
         for stage in STAGES:
             h = point[f"h{stage}"]
