@@ -55,9 +55,11 @@ xrs3 tap sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs4 sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, feedback
 xrga tap gate_a vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
 xrgb vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
-xns1 tap i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; three stacked units, Ish near I0/28, so Vc0 sits about 0.13 V above Vmid
+xns1 tap i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; five stacked units, Ish near I0/48, so Vc0 sits about 75 mV above Vmid
 xns2 shift_1 i0 shift_2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns3 shift_2 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 shift_2 i0 shift_3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns4 shift_3 i0 shift_4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns5 shift_4 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BRANCH LIMITS
 * When the 1/8 copy of a mirror diode current exceeds its reference sink, the limit node rises and
