@@ -27,7 +27,7 @@ Each entry is a failure met while the first transistor-level cut was brought up,
 
 The last sizing went in. At ss 1.62 V 0 C stage 1's own HD3 (about -44 dBc) limits the depth of the null, which is why the longer stage-1 loads helped there.
 
-**Gain-reset recovery grew past its 5 us target at the slow corners.** After the load-share change the tgc reset case settles within 1 dB in 4.2 us at tt but 7.7 us at ss, 1.62 V, 0 C. Not fixed yet; the interstage time constants and the vicm replica's settling are the places to look.
+**Gain-reset recovery grew past its 5 us target at the slow corners.** After the load-share change the tgc reset case settles within 1 dB in 4.2 us at tt but 7.7 us at ss, 1.62 V, 0 C. The interstage time constants and the vicm replica's settling were the first places to look. After the control input was scaled by 1/3, the reset settles in 0.7 to 1.2 us on the schematic (tgc bench at tt, both ss corners and ff 1.98 V 70 C). The likely reason is that the control amplifier no longer rails at vc = 0.3 V; no separate run isolated it.
 
 ## Control stage
 
@@ -38,6 +38,12 @@ The last sizing went in. At ss 1.62 V 0 C stage 1's own HD3 (about -44 dBc) limi
 **The inverting amplifier output folded back near vc = vdd.** The feedback current through 2 x 100 kohm exceeded the 8 uA output sink, so Ib rose again. Fix: 200 kohm per resistor.
 
 **The branch-limit loops oscillated.** They had three poles within 50 dB of loop gain (phase margin -93 to -106 deg). Fix: 0.5 pF Miller capacitor from each limit node to its clamp gate.
+
+**The control amplifier's tail stayed in triode with a 16/1 input pair.** Scaling the control input left the amplifier's inputs at Vmid (0.69 V), and a 4/1 or 16/1 pair needed 0.60 V of Vgs with the body effect, so the 2/4 tail units sat at 99 mV against a vdsat of 106 mV at ss, 1.62 V, 0 C. A 64/1 pair alone gave 141 mV, still under the 50 mV margin. Fix: a 64/1 pair in weak inversion and every I0 unit of the cell at 4/4 instead of 2/4, which lowers the tail's vdsat to 79 mV. The margin is now 55 to 70 mV over the corners, read from node voltages.
+
+**The branch limits rang once the amplifier stopped railing.** With the clamp on the string tap and 0.5 pF Miller capacitors, the limit loops of the scaled stage had margins of -7 to 45 deg (ctrlamp bench, tt and ss 1.62 V 70 C), because each clamp now pulled a node inside the amplifier's feedback network, and at high frequency the Miller capacitor turned the clamp into a diode with a loop gain near 1.6. Larger Miller capacitors helped one loop and not the other. Fix: each control gate is fed from its node through its own 112 kohm resistor, so a clamp no longer reaches the amplifier, and each limit node has 2 pF to ground as its dominant pole. The limit margins are 85 to 103 deg over the corners, taken with the loop opened at the control device's own gate.
+
+**The centre of the law was a trade between two rows at ff, 1.98 V, 70 C.** u is 0.23 V there against 0.14 V at ss, 1.62 V, 0 C, so the law spans 1.4 V of vc at the fast hot corner, more than the control range. With the centre at Vmid (no shift) the linear span there fell to 38.7 dB. With three stacked units (centre 0.13 V above Vmid) it was 44.8 dB, but vc = 1.4 V reached only x = 0.8 and the input noise at maximum gain rose to 12.05 nV/rtHz. Fix: five stacked units, centre 75 mV above Vmid, which gives 42.6 dB and 11.69 nV/rtHz there. Both margins are thin, and the u spread that causes them waits for the PTAT-cancelled bias.
 
 ## Bias and test access
 
