@@ -53,6 +53,7 @@ xrs1 vc scale vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, about 225 kohm
 xrs2 scale tap vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs3 tap sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs4 sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, feedback
+xcf sum vc_inv sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; 0.4 pF lead, cancels the pole of the input pair's gate on the summing node
 xrga tap gate_a vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
 xrgb vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
 xns1 tap i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; five stacked units, Ish near I0/48, so Vc0 sits about 75 mV above Vmid
@@ -67,8 +68,8 @@ xns5 shift_4 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 * anywhere from 0 to vdd. Beyond x = 1 the other device is below threshold, so its branch stays low.
 xnka gate_a limit_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xnkb gate_b limit_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
-xcka limit_a vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, limit node dominant
-xckb limit_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, limit node dominant
+xcka limit_a vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF, limit node dominant
+xckb limit_b vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF, limit node dominant
 
 * INVERTING AMPLIFIER
 * The device on the summing node drains into the mirror diode, which makes it the inverting input.
@@ -78,5 +79,5 @@ xpld mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xplo first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; load unit
 xpout vc_inv first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4   ; four load units, I0 at balance
 xrz first comp vss sky130_fd_pr__res_high_po_0p35 l=20   ; 20 kohm nulling resistor
-xcm comp vc_inv sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF, crossover near 2.5 MHz
+xcm comp vc_inv sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF, crossover 4 to 7 MHz with the lead capacitor
 .ends

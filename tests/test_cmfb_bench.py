@@ -36,15 +36,16 @@ def test_fixture_fails_without_its_instance(tmp_path, monkeypatch):
         cmfb_bench.fixture("vga_open")
 
 
-def test_open_top_opens_only_the_stage_asked_for():
-    top = cmfb_bench.open_top("2")
+def test_broken_top_breaks_only_the_stage_asked_for():
+    top = cmfb_bench.broken_top("2")
     lines = top.splitlines()
-    assert lines[0].startswith(".subckt vga_open ") and lines[0].endswith(" hinj")
-    assert any(line.startswith("xs2 ") and line.endswith(" hinj vga_stage2_open") for line in lines)
+    original = (cmfb_bench.ROOT / "circuits" / "vga.spice").read_text().splitlines()
+    assert lines[0] == original[0].replace(".subckt vga ", ".subckt vga_broken ")
+    assert any(line.startswith("xs2 ") and line.endswith(" vga_stage2_break") for line in lines)
     assert any(line.startswith("xs1 ") and line.endswith(" vga_stage") for line in lines)
 
 
-def test_open_top_fails_without_the_instance(tmp_path, monkeypatch):
+def test_broken_top_fails_without_the_instance(tmp_path, monkeypatch):
     project_with(tmp_path, monkeypatch, "circuits/vga.spice", ".subckt vga a b\nxs9 a b vga_stage\n.ends\n")
     with pytest.raises(cmfb_bench.RunError):
-        cmfb_bench.open_top("1")
+        cmfb_bench.broken_top("1")

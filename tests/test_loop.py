@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vgameas.loop import gates_on, open_loop, phase_margin
+from vgameas.loop import break_net, gates_on, middlebrook, open_loop, phase_margin
 
 CASES = Path(__file__).parent / "cases"
 
@@ -205,3 +205,60 @@ def test_open_loop_unterminated_subckt_fails():
     text = ".subckt amp a b\nr1 a b 1k\n"
     with pytest.raises(ValueError, match="not found"):
         open_loop(text, "amp", "a", ["r1"])
+
+
+# DOUBLE INJECTION
+
+def injections(forward, load, source):
+    """Both injections at a break between a driver of output impedance source,
+    whose open voltage is -forward times the load-side voltage, and a load."""
+    ratio = source / load
+    v_load = 1 / (1 + forward + ratio)
+    node = 1 / (1 / load + (forward + 1) / source)
+    return v_load, v_load - 1, node / load
+
+
+def test_middlebrook_keeps_the_loading():
+    freq = np.logspace(2, 9, 701)
+    forward = two_pole(freq, 1000.0, 1e3, 1e6)
+    load = 1 / (1j * 2 * np.pi * freq * 1e-12)  # 1 pF at the break
+    source = 50e3 + 0 * freq
+    v_load, v_drive, i_load = injections(forward, load, source)
+    loop = middlebrook(v_load, v_drive, i_load)
+    assert np.allclose(loop, forward * load / (load + source))
+    # Voltage injection alone reads the unloaded forward gain, which is the error to avoid
+    assert not np.allclose(-v_drive / v_load, loop, rtol=0.1)
+
+
+def test_middlebrook_margin_falls_with_load_capacitance():
+    freq = np.logspace(2, 9, 701)
+    forward = two_pole(freq, 1000.0, 1e3, 20e6)
+    source = 100e3 + 0 * freq
+    margins = []
+    for farad in (0.1e-12, 1e-12):
+        load = 1 / (1j * 2 * np.pi * freq * farad)
+        margins.append(phase_margin(freq, middlebrook(*injections(forward, load, source)))[0])
+    assert margins[0] - margins[1] > 20
+
+
+def test_middlebrook_bad_input_fails():
+    with pytest.raises(ValueError):
+        middlebrook([1, 2], [1], [1, 2])
+    with pytest.raises(ValueError, match="zero"):
+        middlebrook([0.0, 1.0], [1.0, 1.0], [1.0, 1.0])
+
+
+def test_break_net_inserts_sources_in_the_copy():
+    text = (CASES / "loop_amp.spice").read_text()
+    broken = break_net(text, "amp", "sum", ["xn1"])
+    added = broken[len(text):].splitlines()
+    assert added[0] == ".subckt amp_break vdd vss inp out"
+    device = next(line for line in added if line.lower().startswith("xn1"))
+    assert device.split()[1:5] == ["mirror", "sum_x", "tail", "vss"]
+    assert "vbreak sum_x sum dc 0 ac 0" in added
+    assert "ibreak 0 sum dc 0 ac 0" in added
+    assert added[-1] == ".ends amp_break"
+    with pytest.raises(ValueError, match="not found"):
+        break_net(text, "amp", "sum", ["xn9"])
+    with pytest.raises(ValueError, match="does not connect"):
+        break_net(text, "amp", "sum", ["xn2"])

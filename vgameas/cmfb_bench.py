@@ -4,8 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from vgameas.data import read_table
-from vgameas.loop import gates_on, open_loop, phase_margin
+import numpy as np
+
+from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
 
 ROOT = Path.cwd()
 STAGES = {"1": ("xs1", "vga_stage"), "2": ("xs2", "vga_stage2")}
@@ -52,12 +53,12 @@ def header():
     return (f"* cmfb bench\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
 
 
-def open_top(stage):
-    """The top cell with one stage's common-mode loop opened at H, closed again at DC by a large inductor."""
+def broken_top(stage):
+    """The top cell with one stage replaced by its copy broken at H."""
     top = (ROOT / "circuits" / "vga.spice").read_text()
-    top = re.sub(r"(?m)^\.subckt vga (.*)$", r".subckt vga_open \1 hinj", top)
+    top = re.sub(r"(?m)^\.subckt vga (.*)$", r".subckt vga_broken \1", top)
     instance, cell = STAGES[stage]
-    top, count = re.subn(rf"(?m)^({instance} .*) {cell}\s*$", rf"\1 hinj {cell}_open", top)
+    top, count = re.subn(rf"(?m)^({instance} .*) {cell}\s*$", rf"\1 {cell}_break", top)
     if count != 1:
         raise RunError(f"no instance {instance} of {cell} in the top cell")
     return top
@@ -89,18 +90,26 @@ def rail_start(folder, vc, rail, tag):
 
 def loop_gain(folder, vc, stage, tag):
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cell = STAGES[stage][1]
-    # The trim devices are the gates on H, found by connection, so an extracted stage opens too
-    opened = open_loop(cells, cell, "h", gates_on(cells, cell, "h"), close=1e6)
-    text = f"* cmfb loop\n.include {os.environ['SIGNOFF_HEADER']}\n" + opened + open_top(stage)
-    text += fixture("vga_open", " hinj")
-    text += f".param vcv={vc}\ncinj hinj hsrc 1\nvinj hsrc 0 dc 0 ac 1\n"
-    text += ".control\nset num_threads=1\nac dec 40 1e2 1e9\n"
-    text += f"let loop = -v(xdut.{STAGES[stage][0]}.h) / v(hinj)\nlet loop_re = real(loop)\nlet loop_im = imag(loop)\n"
-    text += "set wr_singlescale\nset wr_vecnames\nwrdata loop.txt loop_re loop_im\n.endc\n.end\n"
+    instance, cell = STAGES[stage]
+    # The trim devices are the gates on H, found by connection, so an extracted stage breaks too
+    broken = break_net(cells, cell, "h", gates_on(cells, cell, "h"))
+    text = f"* cmfb loop\n.include {os.environ['SIGNOFF_HEADER']}\n" + broken + broken_top(stage)
+    text += fixture("vga_broken")
+    source = f"xdut.{instance}"
+    text += f".param vcv={vc}\n.control\nset num_threads=1\n"
+    text += f"alter @v.{source}.vbreak[acmag] = 1\nalter @i.{source}.ibreak[acmag] = 0\nac dec 40 1e2 1e9\n"
+    text += f"wrdata loop_v.txt v({source}.h_x) v({source}.h)\n"
+    text += f"alter @v.{source}.vbreak[acmag] = 0\nalter @i.{source}.ibreak[acmag] = 1\nac dec 40 1e2 1e9\n"
+    text += f"wrdata loop_i.txt i(v.{source}.vbreak)\n.endc\n.end\n"
     ngspice(folder, f"loop{stage}_{tag}", text)
-    frequency, real, imaginary = read_table(folder / "loop.txt", ["frequency", "loop_re", "loop_im"])
-    return phase_margin(frequency, real + 1j * imaginary)
+    voltages = np.loadtxt(folder / "loop_v.txt", ndmin=2)
+    currents = np.loadtxt(folder / "loop_i.txt", ndmin=2)
+    if voltages.shape[1] != 6 or currents.shape[1] != 3 or voltages.shape[0] != currents.shape[0]:
+        raise RunError("the injection files have the wrong shape")
+    load = voltages[:, 1] + 1j * voltages[:, 2]
+    drive = voltages[:, 4] + 1j * voltages[:, 5]
+    into_load = -(currents[:, 1] + 1j * currents[:, 2])
+    return phase_margin(voltages[:, 0], middlebrook(load, drive, into_load))
 
 
 def main():

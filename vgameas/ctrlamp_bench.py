@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vgameas.loop import gates_on, open_loop, phase_margin
+from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
 
 CELL = "vga_ctrl"
 OUTPUT = "vc_inv"
@@ -15,7 +15,6 @@ RAIL_LIMIT = 0.01                 # V from Vmid at the summing node, beyond whic
 LIMIT_ON = 0.2                    # V on a limit node, below which that limit loop is not acting
 SETTLE_BAND = 0.01
 STEP_TIME = 10e-9
-CLOSING_INDUCTANCE = 1e9
 
 # Each loop opens at the gates on one net, found by connection: (name, net).
 # The limit loops open at the control device's own gate, because the Miller capacitor spans
@@ -103,25 +102,30 @@ echo "vmid = $&vmid"
 
 
 def loop_gains(header, netlist_text, fixture, folder, loop, points, probes):
-    """Loop gain of one loop at each vc in points, with the probed node voltages at each."""
+    """Loop gain of one loop at each vc in points, with the probed node voltages at each.
+
+    The loop is broken at the gates on its net by double injection, so the gate
+    capacitance still loads the returned signal.
+    """
     name, net = loop
-    opened = Path(folder) / f"cells_{name}.spice"
+    broken = Path(folder) / f"cells_{name}.spice"
     instances = gates_on(netlist_text, CELL, net)
-    opened.write_text(open_loop(netlist_text, CELL, net, instances, close=CLOSING_INDUCTANCE))
+    broken.write_text(break_net(netlist_text, CELL, net, instances))
     blocks = []
     for index, vc in enumerate(points):
         blocks.append(f"alter vc dc = {vc:.6f}\nop")
         for probe in probes:
             blocks.append(f'let probe = v(xdut.{probe})\necho "{probe}_{index} = $&probe"')
-        blocks.append(f"ac dec 40 1 1e10\nwrdata {name}_{index}.txt v(xdut.{net}) v({net}_open)")
-    deck = f"""* vga_ctrl loop gain, opened at the gates on {net}
+        blocks.append("alter @v.xdut.vbreak[acmag] = 1\nalter @i.xdut.ibreak[acmag] = 0\nac dec 40 10 1e10")
+        blocks.append(f"wrdata {name}_{index}_v.txt v(xdut.{net}_x) v(xdut.{net})")
+        blocks.append("alter @v.xdut.vbreak[acmag] = 0\nalter @i.xdut.ibreak[acmag] = 1\nac dec 40 10 1e10")
+        blocks.append(f"wrdata {name}_{index}_i.txt i(v.xdut.vbreak)")
+    deck = f"""* vga_ctrl loop gain, broken at the gates on {net}
 {header}
-.include {opened.resolve()}
+.include {broken.resolve()}
 {fixture}
 vc vc 0 0.7
-xdut {DUT_PORTS} {net}_open {CELL}_open
-cinject drive {net}_open 1
-vinject drive 0 dc 0 ac 1
+xdut {DUT_PORTS} {CELL}_break
 .control
 set num_threads=1
 {chr(10).join(blocks)}
@@ -132,12 +136,14 @@ set num_threads=1
     results = []
     for index, vc in enumerate(points):
         node = {probe: need(values, f"{probe}_{index}", name) for probe in probes}
-        data = np.loadtxt(Path(folder) / f"{name}_{index}.txt", ndmin=2)
-        if data.shape[1] != 6:
-            raise BenchError(f"{name}_{index}.txt has {data.shape[1]} columns, expected 6")
-        returned = data[:, 1] + 1j * data[:, 2]
-        injected = data[:, 4] + 1j * data[:, 5]
-        results.append((vc, node, data[:, 0], -returned / injected))
+        voltages = np.loadtxt(Path(folder) / f"{name}_{index}_v.txt", ndmin=2)
+        currents = np.loadtxt(Path(folder) / f"{name}_{index}_i.txt", ndmin=2)
+        if voltages.shape[1] != 6 or currents.shape[1] != 3 or voltages.shape[0] != currents.shape[0]:
+            raise BenchError(f"{name}_{index} injection files have the wrong shape")
+        load = voltages[:, 1] + 1j * voltages[:, 2]
+        drive = voltages[:, 4] + 1j * voltages[:, 5]
+        into_load = -(currents[:, 1] + 1j * currents[:, 2])
+        results.append((vc, node, voltages[:, 0], middlebrook(load, drive, into_load)))
     return results
 
 

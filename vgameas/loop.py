@@ -187,3 +187,65 @@ def phase_margin(freq, gain):
         raise ValueError("loop gain never falls through unity")
     margin, unity = min(results)
     return float(margin), unity
+
+
+def break_net(netlist_text, subckt, net, instances):
+    """Return the netlist with a copy of subckt, named subckt_break, in which the
+    listed instances connect to a new net net_x, joined to net by a series voltage
+    source vbreak (from net_x to net) with a shunt current source ibreak into net.
+
+    Both sources are zero at DC and for AC until a deck alters their acmag, so the
+    operating point is the closed loop's. Driving each in turn gives the two
+    injections of double injection (see middlebrook).
+    """
+    if not instances:
+        raise ValueError("no instance given to break the loop at")
+    lines = _logical_lines(netlist_text)
+    start, end = _subckt_lines(lines, subckt)
+    header = lines[start].split()
+    inner = f"{net}_x"
+    if inner.lower() in (token.lower() for line in lines[start:end] for token in line.split()):
+        raise ValueError(f"net {inner} already exists in {subckt}")
+    copy = [" ".join([".subckt", f"{subckt}_break"] + header[2:])]
+    wanted = {name.lower() for name in instances}
+    moved = set()
+    for line in lines[start + 1:end]:
+        body, comment = _split_comment(line)
+        body = re.sub(r"\s*=\s*", "=", body)
+        tokens = body.split()
+        if tokens and tokens[0].lower() in wanted:
+            first, last = _node_span(tokens)
+            hits = [i for i in range(first, last) if tokens[i].lower() == net.lower()]
+            if not hits:
+                raise ValueError(f"instance {tokens[0]} does not connect to {net}")
+            for i in hits:
+                tokens[i] = inner
+            moved.add(tokens[0].lower())
+            line = " ".join(tokens) + (" " + comment if comment else "")
+        copy.append(line)
+    missing = wanted - moved
+    if missing:
+        raise ValueError(f"instances not found in {subckt}: {', '.join(sorted(missing))}")
+    copy.append(f"vbreak {inner} {net} dc 0 ac 0")
+    copy.append(f"ibreak 0 {net} dc 0 ac 0")
+    copy.append(f".ends {subckt}_break")
+    text = netlist_text if netlist_text.endswith("\n") else netlist_text + "\n"
+    return text + "\n".join(copy) + "\n"
+
+
+def middlebrook(v_load, v_drive, i_load):
+    """Loop gain T from the two injections at a break made by break_net.
+
+    v_load and v_drive are the voltages of net_x and net with the series source
+    driven at unit AC, and i_load the current from net into net_x (that is, minus
+    the current of vbreak) with the shunt source driven at unit AC. The result
+    keeps the loading of both sides of the break.
+    """
+    v_load, v_drive, i_load = (np.asarray(a, dtype=complex) for a in (v_load, v_drive, i_load))
+    if not (v_load.shape == v_drive.shape == i_load.shape) or v_load.ndim != 1:
+        raise ValueError("the injection results must be one-dimensional and of equal length")
+    if np.any(v_load == 0) or np.any(i_load == 0):
+        raise ValueError("an injection result is zero, so the loop does not pass the break")
+    voltage_ratio = -v_drive / v_load
+    current_ratio = -(i_load - 1) / i_load
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
