@@ -164,14 +164,16 @@ def amplifier_margins(header, netlist_text, fixture, folder, points):
 def limit_margins(header, netlist_text, fixture, folder, vdd):
     """Margins of the branch limits where they act, at vc = vdd (M1) and vc = 0 (M2).
 
-    A limit whose node stays low at its end of the range never acts there, so that loop does
-    not exist and has no margin; it is reported as not acting.
+    A limit whose node stays low at its end of the range never acts there, and one
+    whose loop gain stays below unity is only entering its range; neither loop can
+    ring, so neither has a margin. Each such case is reported as not acting.
     """
     margins = {}
     for loop, level in ((LIMIT_A, vdd), (LIMIT_B, 0.0)):
         name = loop[0]
         for vc, node, freq, gain in loop_gains(header, netlist_text, fixture, folder, loop, [level], [name]):
-            margins[name] = phase_margin(freq, gain) if node[name] >= LIMIT_ON else None
+            acting = node[name] >= LIMIT_ON and abs(gain[np.argmin(freq)]) > 1.0
+            margins[name] = phase_margin(freq, gain) if acting else None
     return margins
 
 
