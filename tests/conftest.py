@@ -21,10 +21,10 @@ def parse_figures(text):
 def run_post():
     """Run a post module on a case folder as signoff does; returns the process."""
 
-    def run(module, folder):
+    def run(module, folder, *arguments):
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
         return subprocess.run(
-            [sys.executable, "-m", f"vgameas.{module}"],
+            [sys.executable, "-m", f"vgameas.{module}", *arguments],
             cwd=ROOT,
             env=environment,
             capture_output=True,

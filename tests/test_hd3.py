@@ -40,3 +40,27 @@ def test_missing_or_misnumbered_files_fail(run_post, folder):
     process = run_post("hd3", CASES / folder)
     assert process.returncode != 0
     assert "vout40_mvpp" not in process.stdout
+
+
+def test_twenty_only(run_post):
+    process = run_post("hd3", CASES / "hd3", "--twenty-only")
+    assert process.returncode == 0, process.stderr
+    figures = parse_figures(process.stdout)
+    assert figures["hd3_dbc"] == pytest.approx(-50, abs=0.1)
+    assert figures["hd3_ok"] == 1
+    assert "vout40_mvpp" not in figures
+
+
+def test_twenty_only_over_limit(run_post):
+    process = run_post("hd3", CASES / "hd3_high", "--twenty-only")
+    assert process.returncode == 0, process.stderr
+    figures = parse_figures(process.stdout)
+    assert figures["hd3_dbc"] == pytest.approx(-36, abs=0.1)
+    assert figures["hd3_ok"] == 0
+
+
+@pytest.mark.parametrize("folder", ["hd3_garbled", "absent"])
+def test_twenty_only_bad_input_fails(run_post, folder):
+    process = run_post("hd3", CASES / folder, "--twenty-only")
+    assert process.returncode != 0
+    assert "hd3_ok" not in process.stdout

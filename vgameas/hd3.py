@@ -1,3 +1,4 @@
+import argparse
 import re
 
 import numpy as np
@@ -55,11 +56,22 @@ def maximum_gain_files(folder):
     return [numbered[number] for number in sorted(numbered)]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vgameas.hd3")
+    parser.add_argument(
+        "--twenty-only",
+        action="store_true",
+        help="judge the 20 dB file alone and print hd3_ok, with no maximum-gain levels",
+    )
+    arguments = parser.parse_args(argv)
+
     # 20 dB gain
     nominal = measure(run_file("tran_20db.txt"))
     print_figure("hd3_dbc", nominal.hd3_dbc)
     print_figure("vout_mvpp", 1e3 * nominal.fundamental_pp)
+    if arguments.twenty_only:
+        print_figure("hd3_ok", int(nominal.hd3_dbc <= HD3_LIMIT_DBC))
+        return
 
     # Maximum gain, rising input
     results = [measure(path) for path in maximum_gain_files(run_folder())]

@@ -65,6 +65,14 @@ def main():
             {"time": coarse, "vout": tone(coarse, 0.05 * number, -80, -50)},
         )
 
+    # HD3 at 20 dB alone, over the limit and garbled
+    write(HERE / "hd3_high" / "tran_20db.txt", {"time": time, "vout": drift + tone(time, 0.1, -70, -36)})
+    garbled = HERE / "hd3_garbled" / "tran_20db.txt"
+    write(garbled, {"time": time, "vout": drift + tone(time, 0.1, -70, -50)})
+    lines = garbled.read_text().splitlines(keepends=True)
+    lines[100] = lines[100].split()[0] + " nan\n"
+    garbled.write_text("".join(lines))
+
     # Time-gain ramp with a bowed law
     time = np.arange(1201) * 20e-9
     vc = np.clip(0.3 + 1.1 * (time - 2e-6) / 20e-6, 0.3, 1.4)
