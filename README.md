@@ -61,4 +61,4 @@ make test     # the measurement package's tests
 | `doc/` | design review, design failures, the test-mode interface |
 | `crossings/` | configuration for the crossing runs |
 
-The benches `buffer_block` and `ctrl_block` print block figures for design work. `ctrl_block` and `testmode` also carry the project's own rows (M1 headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand.
+The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C.
