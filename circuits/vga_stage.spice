@@ -1,38 +1,38 @@
 .subckt vga_stage vdd vss gp gn outp outn ia ib vicm cm
 
 * CURRENT INPUTS
-xmia ia ia vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ia/8, two unit fingers
-xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
+xmia ia ia vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; Ia/8, four 2/2 unit fingers
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; Ib/8
 
 * PAIR AND TAIL
-xmt tail ia vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22   ; Ia, Vdsat near 0.15 V at the top
+xmt tail ia vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86   ; Ia, Vdsat near 0.15 V at the top
 xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5   ; weak inversion at Ia/2, 250 um2 for flicker noise
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.7 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, a sixth of Ib/2, puts the 20 dB point near the stage-2 HD3 null; L = 0.7 um for overdrive
-xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.7 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1.05 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; Ib/12, three 1.25/1.05 unit fingers; the loads, sense copies and reference share one row
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1.05 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16
 
 * IA/2 SOURCES
-xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold, Ia/16
+xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; fold, Ia/16
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Vov near 0.35 V for noise
 xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32   ; 7/8 of Ia/2, the trim makes up the rest
 xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * IB/2 SINKS
-xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8, so the trim spans part of Ia/2 and of Ib/2
-xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; Ib/8, so the trim spans part of Ia/2 and of Ib/2
+xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * CMFB SENSE AND FOLD
-xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one finger, half a load
-xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.05 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; two fingers, 2/3 of a load
+xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.05 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the fold makes the loop negative
 xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; long for gain at H
 
 * CMFB REFERENCE
-xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.7 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; Ib/8 at the load's finger density
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.7 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/12, what both sense fingers carry when the loads are right
+xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; Ib/8
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1.05 nf=18 ad=3.2625 as=3.625 pd=27.72 ps=30.8   ; Ib/8 in 18 fingers
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.05 nf=16 ad=2.9 as=3.2625 pd=24.64 ps=27.72   ; Ib/9, what the four sense fingers carry when the loads are right
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF, dominant pole of the loop
 
 * TRIM
@@ -48,9 +48,4 @@ xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2
 xrcp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=540   ; about 500 kohm
 xrcn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=540
 
-* WIRE LOADS
-cwop outp vss 10f   ; wire load estimate
-cwon outn vss 10f   ; wire load estimate
-cwt tail vss 5f   ; wire load estimate
-cwh h vss 3f   ; wire load estimate
 .ends

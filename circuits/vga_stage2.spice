@@ -1,38 +1,38 @@
 .subckt vga_stage2 vdd vss gp gn outp outn ia ib vicm cm
 
 * CURRENT INPUTS
-xmia ia ia vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ia/8, two unit fingers
-xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
+xmia ia ia vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; Ia/8, four 2/2 unit fingers
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; Ib/8
 
 * PAIR AND TAIL
-xmt tail ia vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22   ; Ia, Vdsat near 0.15 V at the top
+xmt tail ia vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86   ; Ia, Vdsat near 0.15 V at the top
 xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74   ; weak inversion at Ia/2, small for the stage-1 load
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24   ; Ib/4, half of Ib/2, places the HD3 null at the 20 dB point
-xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=4 ad=0.725 as=1.088 pd=6.16 ps=9.24
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24   ; 25/96 of Ib, five 1.25/0.75 unit fingers; the share places the HD3 null at the 20 dB point
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24
 
 * IA/2 SOURCES
-xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold, Ia/16
+xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; fold, Ia/16
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Vov near 0.35 V for noise
 xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32   ; 7/8 of Ia/2, the trim makes up the rest
 xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * IB/2 SINKS
-xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74   ; 5/4 of the load, so the trim spans part of Ia/2 and of Ib/2
-xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   ; 6/5 of the load, so the trim spans part of Ia/2 and of Ib/2
+xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * CMFB SENSE AND FOLD
-xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   ; one finger, a quarter of a load
-xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.75 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; three fingers, 3/5 of a load
+xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.75 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16
 xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the fold makes the loop negative
 xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; long for gain at H
 
 * CMFB REFERENCE
-xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; Ib/8
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/8 at the load's finger density
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; Ib/8, what both sense fingers carry when the loads are right
+xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   ; Ib/4
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.75 nf=16 ad=2.9 as=3.2625 pd=24.64 ps=27.72   ; Ib/4 in 16 fingers
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.75 nf=20 ad=3.625 as=3.9875 pd=30.8 ps=33.88   ; 5/16 of Ib, what the six sense fingers carry when the loads are right
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, dominant pole of the loop
 
 * TRIM
@@ -42,7 +42,7 @@ xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.
 * INPUT COMMON MODE
 xmpv vicm pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Ia/16
 xmrv vicm vicm sr vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08   ; pair at 1/8, Ia/16
-xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; sets the tail's drain margin
+xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long, so the tail keeps its drain margin at minimum gain
 
 * OUTPUT COMMON MODE READ-OUT
 xrcp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=540   ; about 500 kohm
