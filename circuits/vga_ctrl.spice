@@ -15,7 +15,7 @@ xnsk vc_inv i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 
 * VMID REPLICA
 xprb bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   ; two units
-xprf vmid bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5   ; five units, k = 5/2
+xprf vmid bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6   ; six units, k = 3
 xmr vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; copy of M1 at k I0c
 
 * CONTROL PAIR
@@ -44,19 +44,19 @@ xnfb fold_b fold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 xntb ib_test fold_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4   ; Ib/4, saturated at 0.2 V up to the limit
 
 * CONTROL SCALING
-* vc reaches the pair through a string of matched units: two to the tap, one on to the summing node,
-* which the amplifier holds at Vmid, and one back to vc_inv. So tap - Vmid = (vc - Vc0)/3 and
-* vc_inv - Vmid = -(tap - Vmid) exactly, whatever the current pulled at the tap. The sink at the
+* vc reaches the pair through a resistor string: 1.78 units to the tap, one unit on to the summing
+* node, which the amplifier holds at Vmid, and one unit back to vc_inv. So tap - Vmid = 0.36 (vc - Vc0)
+* and vc_inv - Vmid = -(tap - Vmid) exactly, whatever the current pulled at the tap. The sink at the
 * tap sets Vc0 = Vmid + 2 R Ish, which centres the law in the control range. Each gate hangs on
 * its node through its own resistor, so a clamp moves its gate without reaching the amplifier.
 xrs1 vc scale vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, about 225 kohm
-xrs2 scale tap vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
+xrs2 scale tap vss sky130_fd_pr__res_high_po_0p35 l=156   ; short, so the scale is 0.36
 xrs3 tap sum vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit
 xrs4 sum vc_inv vss sky130_fd_pr__res_high_po_0p35 l=200   ; unit, feedback
 xcf sum vc_inv sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; 0.4 pF lead, cancels the pole of the input pair's gate on the summing node
 xrga tap gate_a vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
 xrgb vc_inv gate_b vss sky130_fd_pr__res_high_po_0p35 l=100   ; clamp feed, no current unless the clamp acts
-xns1 tap i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; five stacked units, Ish near I0/48, so Vc0 sits about 75 mV above Vmid
+xns1 tap i0 shift_1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; five stacked units, Ish near I0/48, so Vc0 sits about 60 mV above Vmid
 xns2 shift_1 i0 shift_2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns3 shift_2 i0 shift_3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns4 shift_3 i0 shift_4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

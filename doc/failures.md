@@ -29,6 +29,18 @@ The last sizing went in. At ss 1.62 V 0 C stage 1's own HD3 (about -44 dBc) limi
 
 **Gain-reset recovery grew past its 5 us target at the slow corners.** After the load-share change the tgc reset case settles within 1 dB in 4.2 us at tt but 7.7 us at ss, 1.62 V, 0 C. The interstage time constants and the vicm replica's settling were the first places to look. After the control input was scaled by 1/3, the reset settles in 0.7 to 1.2 us on the schematic (tgc bench at tt, both ss corners and ff 1.98 V 70 C). The likely reason is that the control amplifier no longer rails at vc = 0.3 V; no separate run isolated it.
 
+**HD3 under mismatch missed 29 of 30 once the control stage was scaled.** With the stage-2 share of five 1.25/0.75 fingers, hd3_mc at ss 1.62 V 0 C gave -42.1 dBc nominal and 22 of 30 samples at -40 dBc (sigma 1.5 dB). At that corner stage 1's own HD3 (-44.6 dBc at 125 mVpp) sets the floor, and the stage-2 share could not move the null below it: four, five and six fingers at L = 0.75 um gave -41.6, -42.1 and -41.5 dBc. Longer stage-2 fingers moved the null. The sizings tried (hd3_mc nominal at ss 1.62 V 0 C, tt and ff 1.98 V 0 C; gain span and linear span at ff 1.98 V 70 C):
+
+| Stage-2 load, k | ss 0 C | tt | ff 0 C | ff 70 C span / linear |
+|---|---|---|---|---|
+| 5 x 1.25/0.75, k = 2.5 | -42.1 | -45.3 | -42.5 | 47.8 / 42.6 dB |
+| 3 x 1.25/1.0, k = 2.5 | -46.2 | -51.5 | -47.3 | 44.6 / 39.1 dB |
+| 4 x 1.25/1.0, k = 2.5 | -45.2 | -46.3 | -43.3 | 45.5 / 40.0 dB |
+| 4 x 1.25/1.25, k = 2.5 | -44.9 | -44.3 | -41.9 | 44.8 / 39.5 dB |
+| 4 x 1.25/1.0, k = 3, scale 0.36 | -45.8 | -44.0 | -41.4 | 47.5 / 41.5 dB |
+
+A smaller stage-2 share deepens the null but flattens the bottom of the law, and the fast hot corner has no span to give, because vc = 0.3 to 1.4 V covers only x = -0.8 to 0.8 there. Fix: k = 3 (six PMOS units into the replica), which widens the window at ss 1.62 V 0 C from 0.65 to 0.69 V, so the scale could rise to 0.36, and four 1.25/1.0 stage-2 load fingers. hd3_mc then holds -40 dBc in 30 of 30 samples at ss 1.62 V 0 C (worst -40.8 dBc). The margins left at ff 1.98 V 70 C are 2.5 dB of span and 1.5 dB of linear span on the schematic.
+
 ## Control stage
 
 **A series PMOS drain limit could not be built.** With |Vtp| at 1.0 to 1.1 V its gate would have had to sit below ground at ss, 1.62 V. Fix: the limit compares a copy of each branch current with a sink and clamps the M1 or M2 gate.
