@@ -1,0 +1,411 @@
+# GEOMETRY HELPERS
+set pitch 0.7
+
+proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc paint_via {layer x y size} {
+    set h [expr {$size / 2.0}]
+    paint_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Vertical metal2 stub from a device terminal to a metal1 track
+proc strap {x y1 y2 {width 0.26}} {
+    set h [expr {$width / 2.0}]
+    set lo [expr {min($y1, $y2) - 0.18}]
+    set hi [expr {max($y1, $y2) + 0.18}]
+    paint_rect m2 [expr {$x - $h}] $lo [expr {$x + $h}] $hi
+    paint_via v1 $x $y2 0.26
+}
+
+proc add_track {net y x} {
+    global tracks
+    lappend tracks($net,$y) $x
+}
+
+proc tie_ring {kind x1 y1 x2 y2} {
+    if {$kind eq "nfet"} {
+        set tap psd; set cont psc
+    } else {
+        set tap nsd; set cont nsc
+        paint_rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    }
+    foreach side [list \
+            [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] \
+            [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
+            [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
+            [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
+        lassign $side a b c d
+        paint_rect $tap $a $b $c $d
+        paint_rect li $a $b $c $d
+    }
+    paint_rect $cont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
+    paint_rect $cont [expr {$x1 + 0.165}] [expr {$y2 - 0.335}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    paint_rect $cont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
+    paint_rect $cont [expr {$x2 - 0.335}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    paint_rect mcon [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
+    paint_rect m1 $x1 $y1 $x2 [expr {$y1 + 0.5}]
+}
+
+# Nets of a row: gate and drain nets on tracks above, source-only nets below
+proc row_nets {kind units} {
+    set rail [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+    set above {}
+    set below {}
+    foreach unit $units {
+        lassign $unit w l s g d
+        foreach net [list $g $d] {
+            if {$net ne $rail && [lsearch -exact $above $net] < 0} { lappend above $net }
+        }
+    }
+    foreach unit $units {
+        lassign $unit w l s g d
+        if {$kind eq "res"} { set s $g }
+        if {$s ne $rail && [lsearch -exact $above $s] < 0 && [lsearch -exact $below $s] < 0} {
+            lappend below $s
+        }
+    }
+    if {$kind eq "res"} {
+        # resistor units are {l bottom top}: bottom nets below, top nets above
+        set above {}
+        set below {}
+        foreach unit $units {
+            lassign $unit l a b
+            if {$b ne $rail && [lsearch -exact $above $b] < 0} { lappend above $b }
+            if {$a ne $rail && [lsearch -exact $below $a] < 0} { lappend below $a }
+        }
+    }
+    return [list $rail $above $below]
+}
+
+# TRANSISTOR ROW
+# Each unit is {w l source gate drain}, one kit device with its own straps.
+proc mos_row {name kind units} {
+    global ycur x0 pitch
+    lassign [row_nets $kind $units] rail above below
+    set nb [llength $below]
+    set i 0
+    foreach net $below {
+        set ty($net) [expr {$ycur + 0.2 + ($nb - 1 - $i) * $pitch}]
+        incr i
+    }
+    set yr [expr {$ycur + $nb * $pitch}]
+    set ty($rail) [expr {$yr + 0.25}]
+    set yd [expr {$yr + 0.95}]
+    set wmax 0
+    foreach unit $units { set wmax [expr {max($wmax, [lindex $unit 0])}] }
+    set yt [expr {$yd + $wmax + 0.85}]
+    set i 0
+    foreach net $above {
+        set ty($net) [expr {$yt + 1.0 + $i * $pitch}]
+        incr i
+    }
+
+    set xd [expr {$x0 + 0.95}]
+    set n 0
+    foreach unit $units {
+        lassign $unit w l s g d
+        set dw [expr {$l + 0.58}]
+        if {$kind eq "nfet"} {
+            box [on_grid $xd]um [on_grid [expr {$yd - 0.13}]]um [on_grid $xd]um [on_grid [expr {$yd - 0.13}]]um
+            set ygate [expr {$yd + $w + 0.275}]
+        } else {
+            box [on_grid [expr {$xd - 0.18}]]um [on_grid [expr {$yd - 0.31}]]um [on_grid [expr {$xd - 0.18}]]um [on_grid [expr {$yd - 0.31}]]um
+            set ygate [expr {$yd + $w + 0.32}]
+        }
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 ${name}_$n w $w l $l nf 1 guard 0 \
+            topc 1 botc 0 full_metal 1
+        set xs [expr {$xd + 0.145}]
+        set xg [expr {$xd + $dw / 2.0}]
+        set xr [expr {$xd + $dw - 0.145}]
+        foreach {x net} [list $xs $s $xr $d] {
+            if {$net eq $rail} {
+                paint_rect m1 [expr {$x - 0.115}] $ty($rail) [expr {$x + 0.115}] [expr {$yd + 0.2}]
+            } else {
+                if {$ty($net) > $yd} { set yv [expr {$yd + $w - 0.2}] } else { set yv [expr {$yd + 0.2}] }
+                paint_rect m1 [expr {$x - 0.13}] [expr {$yv - 0.16}] [expr {$x + 0.13}] [expr {$yv + 0.16}]
+                paint_via v1 $x $yv 0.26
+                strap $x $yv $ty($net)
+            }
+            add_track $net $ty($net) $x
+        }
+        paint_rect m1 [expr {$xg - 0.16}] [expr {$ygate - 0.13}] [expr {$xg + 0.16}] [expr {$ygate + 0.13}]
+        paint_via v1 $xg $ygate 0.26
+        strap $xg $ygate $ty($g)
+        add_track $g $ty($g) $xg
+        set xd [expr {$xd + $dw + 0.4}]
+        incr n
+    }
+    set xe [expr {$xd + 0.55}]
+    tie_ring $kind $x0 $yr $xe [expr {$yt + 0.5}]
+    add_track $rail $ty($rail) $xe
+    set ycur [expr {$yt + 0.5 + 0.3 + [llength $above] * $pitch + 1.0}]
+}
+
+# RESISTOR ROW
+# Each unit is {l bottom top}, a 0.35 um high-resistance poly bar.
+proc res_row {name units} {
+    global ycur x0 pitch
+    lassign [row_nets res $units] rail above below
+    set nb [llength $below]
+    set i 0
+    foreach net $below {
+        set ty($net) [expr {$ycur + 0.2 + ($nb - 1 - $i) * $pitch}]
+        incr i
+    }
+    set yr [expr {$ycur + $nb * $pitch}]
+    set ty($rail) [expr {$yr + 0.25}]
+    set yb [expr {$yr + 1.5}]
+
+    set xb [expr {$x0 + 1.5}]
+    set top $yb
+    set n 0
+    set bars {}
+    foreach unit $units {
+        box [on_grid $xb]um [on_grid $yb]um [on_grid $xb]um [on_grid $yb]um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$n l [lindex $unit 0] guard 0
+        select cell ${name}_$n
+        set ytop [expr {[lindex [box values] 3] * 0.005}]
+        set top [expr {max($top, $ytop)}]
+        lappend bars [list [expr {$xb + 0.175}] $ytop]
+        set xb [expr {$xb + 0.35 + 1.4}]
+        incr n
+    }
+    select clear
+    set yt [expr {$top + 1.5}]
+    set i 0
+    foreach net $above {
+        set ty($net) [expr {$yt + 1.0 + $i * $pitch}]
+        incr i
+    }
+
+    foreach unit $units bar $bars {
+        lassign $unit l a b
+        lassign $bar x ytop
+        set ya [expr {$yb + 1.08}]
+        set yh [expr {$ytop - 1.08}]
+        if {$a eq $rail} {
+            paint_rect m1 [expr {$x - 0.125}] $ty($rail) [expr {$x + 0.125}] $ya
+        } else {
+            paint_rect m1 [expr {$x - 0.13}] [expr {$ya - 0.16}] [expr {$x + 0.13}] [expr {$ya + 0.16}]
+            paint_via v1 $x $ya 0.26
+            strap $x $ya $ty($a)
+        }
+        add_track $a $ty($a) $x
+        paint_rect m1 [expr {$x - 0.13}] [expr {$yh - 0.16}] [expr {$x + 0.13}] [expr {$yh + 0.16}]
+        paint_via v1 $x $yh 0.26
+        strap $x $yh $ty($b)
+        add_track $b $ty($b) $x
+    }
+    set xe [expr {$xb + 1.1}]
+    tie_ring nfet $x0 $yr $xe [expr {$yt + 0.5}]
+    add_track $rail $ty($rail) $xe
+    set ycur [expr {$yt + 0.5 + 0.3 + [llength $above] * $pitch + 1.0}]
+}
+
+# MIM ROW
+# Each capacitor is {w l top bottom}; both plates come down to tracks below the row.
+proc mim_row {name caps} {
+    global ycur x0 pitch
+    set below {}
+    foreach cap $caps {
+        foreach net [lrange $cap 2 3] {
+            if {[lsearch -exact $below $net] < 0} { lappend below $net }
+        }
+    }
+    set nb [llength $below]
+    set i 0
+    foreach net $below {
+        set ty($net) [expr {$ycur + 0.2 + ($nb - 1 - $i) * $pitch}]
+        incr i
+    }
+    set yb [expr {$ycur + $nb * $pitch + 3.5}]
+    set xc [expr {$x0 + 1.0}]
+    set top $yb
+    set n 0
+    foreach cap $caps {
+        lassign $cap w l ntop nbottom
+        box [on_grid $xc]um [on_grid $yb]um [on_grid $xc]um [on_grid $yb]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$n w $w l $l
+        select cell ${name}_$n
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set top [expr {max($top, $by2 * 0.005)}]
+
+        # top plate down through metal3 to metal2
+        set xt [expr {$xc + 1.5}]
+        paint_rect m4 [expr {$xt - 0.5}] [expr {$yb - 1.9}] [expr {$xt + 0.5}] [expr {$yb + 1.0}]
+        paint_rect m3 [expr {$xt - 0.5}] [expr {$yb - 3.0}] [expr {$xt + 0.5}] [expr {$yb - 1.2}]
+        paint_via v3 $xt [expr {$yb - 1.55}] 0.32
+        paint_via v2 $xt [expr {$yb - 2.6}] 0.28
+        strap $xt [expr {$yb - 2.6}] $ty($ntop) 0.4
+        add_track $ntop $ty($ntop) $xt
+
+        # bottom plate
+        set xp [expr {$xc + 4.5}]
+        paint_rect m3 [expr {$xp - 0.5}] [expr {$yb - 3.0}] [expr {$xp + 0.5}] [expr {$yb + 0.5}]
+        paint_via v2 $xp [expr {$yb - 2.6}] 0.28
+        strap $xp [expr {$yb - 2.6}] $ty($nbottom) 0.4
+        add_track $nbottom $ty($nbottom) $xp
+
+        set xc [expr {$bx2 * 0.005 + 3.0}]
+        incr n
+    }
+    set ycur [expr {$top + 1.0}]
+}
+
+# Nets that a row puts on tracks
+proc spec_nets {spec} {
+    lassign $spec kind name units
+    if {$kind eq "mim"} {
+        set nets {}
+        foreach cap $units { lappend nets {*}[lrange $cap 2 3] }
+        return [lsort -unique $nets]
+    }
+    lassign [row_nets $kind $units] rail above below
+    return [lsort -unique [concat [list $rail] $above $below]]
+}
+
+# TRACKS, TRUNKS AND LABELS
+proc draw_tracks {} {
+    global tracks trunk extent
+    foreach key [array names tracks] {
+        lassign [split $key ,] net y
+        set xs $tracks($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {[info exists trunk($net)]} {
+            set x1 [expr {$trunk($net) - 0.2}]
+            paint_via v1 $trunk($net) $y 0.26
+            lappend ys($net) $y
+        }
+        paint_rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        if {![info exists extent($net)]} { set extent($net) [list m1 [expr {$x2 - 0.3}] $y] }
+    }
+    foreach net [array names trunk] {
+        set y1 [expr {[tcl::mathfunc::min {*}$ys($net)] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.2}]
+        paint_rect m2 [expr {$trunk($net) - 0.2}] $y1 [expr {$trunk($net) + 0.2}] $y2
+        set extent($net) [list m2 $trunk($net) [expr {($y1 + $y2) / 2.0}]]
+    }
+}
+
+proc label_net {net {index ""}} {
+    global extent
+    lassign $extent($net) layer x y
+    paint_rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $net c $layer
+    if {$index ne ""} { port make $index }
+}
+
+# UNITS
+
+set pdum {10 1 vdd vdd vdd}
+proc mirror_row {side} {
+    set d [list 10 1 vdd diode_$side diode_$side]
+    set c1 [list 10 1 vdd diode_$side i${side}1]
+    set c2 [list 10 1 vdd diode_$side i${side}2]
+    set t [list 10 1 vdd diode_$side fold_$side]
+    set k [list 10 1 vdd diode_$side limit_$side]
+    set half [list $d $c1 $c2 $t $d $c1 $c2 $d $c1 $c2 $t $d $c1 $c2]
+    return [concat [list $::pdum] $half [list $k] [lreverse $half] [list $::pdum]]
+}
+
+set ndum {2 4 vss vss vss}
+set i0 {2 4 vss i0 i0}
+set la {2 4 vss i0 limit_a}
+set lb {2 4 vss i0 limit_b}
+set ca {2 4 vss i0 diode_a}
+set cb {2 4 vss i0 diode_b}
+set rf {2 4 vss i0 bias_p}
+set sk {2 4 vss i0 vc_inv}
+set tl {2 4 vss i0 tail}
+
+set m1 {3 8 vss gate_a diode_a}
+set mr {3 8 vss vmid vmid}
+set m2 {3 8 vss gate_b diode_b}
+
+set ta {6 1 vss fold_a ia_test}
+set fa {6 1 vss fold_a fold_a}
+set tb {6 1 vss fold_b ib_test}
+set fb {6 1 vss fold_b fold_b}
+set ka {4 1 vss limit_a gate_a}
+set kb {4 1 vss limit_b gate_b}
+set in {2 1 tail sum mirror}
+set ip {2 1 tail vmid first}
+
+set pf {4 2 vdd bias_p vmid}
+set pb {4 2 vdd bias_p bias_p}
+set po {2 2 vdd first vc_inv}
+set ld {2 2 vdd mirror mirror}
+set lo {2 2 vdd mirror first}
+
+# FLOOR PLAN, BOTTOM TO TOP
+set specs [list \
+    [list pfet mirror_a1 [mirror_row a]] \
+    [list pfet mirror_a2 [mirror_row a]] \
+    [list pfet mirror_b1 [mirror_row b]] \
+    [list pfet mirror_b2 [mirror_row b]] \
+    [list pfet ratio [list {4 2 vdd vdd vdd} $pf $pf $pb $pf $pb $pf $pf {4 2 vdd vdd vdd} \
+        {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd}]] \
+    [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss} \
+        {4 1 vss vss vss} $ka $kb {4 1 vss vss vss} \
+        {2 1 vss vss vss} $in $ip $ip $in {2 1 vss vss vss}]] \
+    [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
+    [list nfet bias_a [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum]] \
+    [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum]] \
+    [list mim caps {{16 16 limit_a gate_a} {16 16 limit_b gate_b} {20 20 comp vc_inv}}] \
+]
+
+# CHANNEL
+# Nets on more than one row get a metal2 trunk in the channel at the left.
+set order {}
+foreach spec $specs {
+    foreach net [spec_nets $spec] {
+        if {![info exists rows($net)]} { set rows($net) 0; lappend order $net }
+        incr rows($net)
+    }
+}
+set n 0
+foreach net $order {
+    if {$rows($net) > 1} {
+        set trunk($net) [expr {0.5 + $n * $pitch}]
+        incr n
+    }
+}
+set x0 [expr {0.5 + $n * $pitch + 0.5}]
+
+# DRAW
+load vga_ctrl -silent
+set ycur 0.5
+foreach spec $specs {
+    lassign $spec kind name units
+    switch $kind {
+        mim { mim_row $name $units }
+        res { res_row $name $units }
+        default { mos_row $name $kind $units }
+    }
+}
+draw_tracks
+
+set index 1
+foreach net {vdd vss vc i0 ia1 ib1 ia2 ib2 ia_test ib_test} {
+    if {[info exists extent($net)]} { label_net $net $index }
+    incr index
+}
+foreach net {vmid gate_a gate_b sum vc_inv limit_a limit_b diode_a diode_b tail first bias_p} {
+    if {[info exists extent($net)]} { label_net $net }
+}
+
+select top cell
+puts "SIZE [box values]"
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC [drc list count total]"
+gds write vga_ctrl
+quit -noprompt
