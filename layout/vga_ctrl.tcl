@@ -64,19 +64,8 @@ proc row_nets {kind units} {
     }
     foreach unit $units {
         lassign $unit w l s g d
-        if {$kind eq "res"} { set s $g }
         if {$s ne $rail && [lsearch -exact $above $s] < 0 && [lsearch -exact $below $s] < 0} {
             lappend below $s
-        }
-    }
-    if {$kind eq "res"} {
-        # resistor units are {l bottom top}: bottom nets below, top nets above
-        set above {}
-        set below {}
-        foreach unit $units {
-            lassign $unit l a b
-            if {$b ne $rail && [lsearch -exact $above $b] < 0} { lappend above $b }
-            if {$a ne $rail && [lsearch -exact $below $a] < 0} { lappend below $a }
         }
     }
     return [list $rail $above $below]
@@ -146,65 +135,80 @@ proc mos_row {name kind units} {
     set ycur [expr {$yt + 0.5 + 0.3 + [llength $above] * $pitch + 1.0}]
 }
 
-# RESISTOR ROW
-# Each unit is {l bottom top}, a 0.35 um high-resistance poly bar.
-proc res_row {name units} {
-    global ycur x0 pitch
-    lassign [row_nets res $units] rail above below
+# RESISTOR BARS
+# Each bar is {l left right}, bottom to top, a 0.35 um high-resistance poly bar laid on its side.
+# Left ends run straight to the channel. Right ends meet on metal2 columns: nets found only there
+# join their bars, others drop to a track below and run back to the channel.
+proc bar_block {name bars} {
+    global ycur x0 pitch trunk
+    set lefts {}
+    foreach bar $bars { lappend lefts [lindex $bar 1] }
+    set columns {}
+    set below {}
+    foreach bar $bars {
+        lassign $bar l left right
+        if {$left eq $right} continue
+        if {[lsearch -exact $columns $right] < 0} { lappend columns $right }
+        if {[info exists trunk($right)] && [lsearch -exact $below $right] < 0} { lappend below $right }
+    }
     set nb [llength $below]
     set i 0
     foreach net $below {
         set ty($net) [expr {$ycur + 0.2 + ($nb - 1 - $i) * $pitch}]
         incr i
     }
-    set yr [expr {$ycur + $nb * $pitch}]
-    set ty($rail) [expr {$yr + 0.25}]
-    set yb [expr {$yr + 1.5}]
+    set yb [expr {$ycur + $nb * $pitch + 1.0}]
 
-    set xb [expr {$x0 + 1.5}]
-    set top $yb
+    set xb [expr {$x0 + 1.0}]
     set n 0
-    set bars {}
-    foreach unit $units {
-        box [on_grid $xb]um [on_grid $yb]um [on_grid $xb]um [on_grid $yb]um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$n l [lindex $unit 0] guard 0
+    set ends {}
+    set xmax $xb
+    foreach bar $bars {
+        set y [expr {$yb + $n * 1.75}]
+        box [on_grid $xb]um [on_grid $y]um [on_grid $xb]um [on_grid $y]um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$n l [lindex $bar 0] guard 0
         select cell ${name}_$n
-        set ytop [expr {[lindex [box values] 3] * 0.005}]
-        set top [expr {max($top, $ytop)}]
-        lappend bars [list [expr {$xb + 0.175}] $ytop]
-        set xb [expr {$xb + 0.35 + 1.4}]
+        clockwise 90
+        select cell ${name}_$n
+        set xr [expr {[lindex [box values] 2] * 0.005}]
+        set xmax [expr {max($xmax, $xr)}]
+        lappend ends [list [expr {$xb + 1.08}] [expr {$xr - 1.08}] [expr {$y + 0.175}]]
         incr n
     }
     select clear
-    set yt [expr {$top + 1.5}]
     set i 0
-    foreach net $above {
-        set ty($net) [expr {$yt + 1.0 + $i * $pitch}]
+    foreach net $columns {
+        set xc($net) [expr {$xmax + 0.8 + $i * $pitch}]
         incr i
     }
 
-    foreach unit $units bar $bars {
-        lassign $unit l a b
-        lassign $bar x ytop
-        set ya [expr {$yb + 1.08}]
-        set yh [expr {$ytop - 1.08}]
-        if {$a eq $rail} {
-            paint_rect m1 [expr {$x - 0.125}] $ty($rail) [expr {$x + 0.125}] $ya
-        } else {
-            paint_rect m1 [expr {$x - 0.13}] [expr {$ya - 0.16}] [expr {$x + 0.13}] [expr {$ya + 0.16}]
-            paint_via v1 $x $ya 0.26
-            strap $x $ya $ty($a)
+    foreach bar $bars end $ends {
+        lassign $bar l left right
+        lassign $end xl xr y
+        add_track $left $y $xl
+        if {$left eq $right} {
+            foreach x [list $xl $xr] {
+                paint_rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                paint_via v1 $x $y 0.26
+            }
+            paint_rect m2 [expr {$xl - 0.2}] [expr {$y - 0.13}] [expr {$xr + 0.2}] [expr {$y + 0.13}]
+            continue
         }
-        add_track $a $ty($a) $x
-        paint_rect m1 [expr {$x - 0.13}] [expr {$yh - 0.16}] [expr {$x + 0.13}] [expr {$yh + 0.16}]
-        paint_via v1 $x $yh 0.26
-        strap $x $yh $ty($b)
-        add_track $b $ty($b) $x
+        paint_rect m1 $xr [expr {$y - 0.15}] [expr {$xc($right) + 0.2}] [expr {$y + 0.15}]
+        paint_via v1 $xc($right) $y 0.26
+        lappend rows($right) $y
     }
-    set xe [expr {$xb + 1.1}]
-    tie_ring nfet $x0 $yr $xe [expr {$yt + 0.5}]
-    add_track $rail $ty($rail) $xe
-    set ycur [expr {$yt + 0.5 + 0.3 + [llength $above] * $pitch + 1.0}]
+    foreach net $columns {
+        set ys $rows($net)
+        if {[info exists ty($net)]} {
+            lappend ys $ty($net)
+            paint_via v1 $xc($net) $ty($net) 0.26
+            add_track $net $ty($net) $xc($net)
+        }
+        paint_rect m2 [expr {$xc($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$xc($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    set ycur [expr {$yb + $n * 1.75 + 1.5}]
 }
 
 # MIM ROW
@@ -261,6 +265,11 @@ proc mim_row {name caps} {
 # Nets that a row puts on tracks
 proc spec_nets {spec} {
     lassign $spec kind name units
+    if {$kind eq "bars"} {
+        set nets {}
+        foreach bar $units { lappend nets {*}[lrange $bar 1 2] }
+        return [lsort -unique $nets]
+    }
     if {$kind eq "mim"} {
         set nets {}
         foreach cap $units { lappend nets {*}[lrange $cap 2 3] }
@@ -315,15 +324,18 @@ proc mirror_row {side} {
     return [concat [list $::pdum] $half [list $k] [lreverse $half] [list $::pdum]]
 }
 
-set ndum {2 4 vss vss vss}
-set i0 {2 4 vss i0 i0}
-set la {2 4 vss i0 limit_a}
-set lb {2 4 vss i0 limit_b}
-set ca {2 4 vss i0 diode_a}
-set cb {2 4 vss i0 diode_b}
-set rf {2 4 vss i0 bias_p}
-set sk {2 4 vss i0 vc_inv}
-set tl {2 4 vss i0 tail}
+set ndum {4 4 vss vss vss}
+set i0 {4 4 vss i0 i0}
+set la {4 4 vss i0 limit_a}
+set lb {4 4 vss i0 limit_b}
+set ca {4 4 vss i0 diode_a}
+set cb {4 4 vss i0 diode_b}
+set rf {4 4 vss i0 bias_p}
+set sk {4 4 vss i0 vc_inv}
+set tl {4 4 vss i0 tail}
+set s1 {4 4 shift_1 i0 gate_a}
+set s2 {4 4 shift_2 i0 shift_1}
+set s3 {4 4 vss i0 shift_2}
 
 set m1 {3 8 vss gate_a diode_a}
 set mr {3 8 vss vmid vmid}
@@ -335,8 +347,8 @@ set tb {6 1 vss fold_b ib_test}
 set fb {6 1 vss fold_b fold_b}
 set ka {4 1 vss limit_a gate_a}
 set kb {4 1 vss limit_b gate_b}
-set in {2 1 tail sum mirror}
-set ip {2 1 tail vmid first}
+set in {8 1 tail sum mirror}
+set ip {8 1 tail vmid first}
 
 set pf {4 2 vdd bias_p vmid}
 set pb {4 2 vdd bias_p bias_p}
@@ -354,11 +366,14 @@ set specs [list \
         {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd}]] \
     [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss} \
         {4 1 vss vss vss} $ka $kb {4 1 vss vss vss} \
-        {2 1 vss vss vss} $in $ip $ip $in {2 1 vss vss vss}]] \
+        {8 1 vss vss vss} $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss}]] \
     [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
     [list nfet bias_a [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum]] \
-    [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum]] \
-    [list mim caps {{16 16 limit_a gate_a} {16 16 limit_b gate_b} {20 20 comp vc_inv}}] \
+    [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum $ndum $s1 $s2 $s3 $ndum]] \
+    [list bars scaling {{20 first comp} {100 vss vss} {100 vc scale_a} {100 scale scale_b} \
+        {100 gate_a scale_c} {100 sum scale_d} {100 vc_inv gate_b} {100 vc_inv scale_d} \
+        {100 sum scale_c} {100 gate_a scale_b} {100 scale scale_a} {100 vss vss}}] \
+    [list mim caps {{24 24 limit_a gate_a} {24 24 limit_b gate_b} {20 20 comp vc_inv}}] \
 ]
 
 # CHANNEL
@@ -368,6 +383,9 @@ foreach spec $specs {
     foreach net [spec_nets $spec] {
         if {![info exists rows($net)]} { set rows($net) 0; lappend order $net }
         incr rows($net)
+    }
+    if {[lindex $spec 0] eq "bars"} {
+        foreach bar [lindex $spec 2] { incr rows([lindex $bar 1]) }
     }
 }
 set n 0
@@ -386,7 +404,7 @@ foreach spec $specs {
     lassign $spec kind name units
     switch $kind {
         mim { mim_row $name $units }
-        res { res_row $name $units }
+        bars { bar_block $name $units }
         default { mos_row $name $kind $units }
     }
 }
@@ -401,11 +419,12 @@ foreach net {vmid gate_a gate_b sum vc_inv limit_a limit_b diode_a diode_b tail 
     if {[info exists extent($net)]} { label_net $net }
 }
 
+# The full DRC style loads its own CIF output style, so the GDS is written first.
+gds write vga_ctrl
+
 select top cell
-puts "SIZE [box values]"
 drc style drc(full)
 drc check
 drc catchup
-puts "DRC [drc list count total]"
-gds write vga_ctrl
+puts "DRC errors: [drc list count total]"
 quit -noprompt
