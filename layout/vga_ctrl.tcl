@@ -212,7 +212,8 @@ proc bar_block {name bars} {
 }
 
 # MIM ROW
-# Each capacitor is {w l top bottom}; both plates come down to tracks below the row.
+# Each capacitor is {w l top bottom n}, an n by n array of units; both plates come down to tracks
+# below the row.
 proc mim_row {name caps} {
     global ycur x0 pitch
     set below {}
@@ -232,29 +233,35 @@ proc mim_row {name caps} {
     set top $yb
     set n 0
     foreach cap $caps {
-        lassign $cap w l ntop nbottom
+        lassign $cap w l ntop nbottom array
         box [on_grid $xc]um [on_grid $yb]um [on_grid $xc]um [on_grid $yb]um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$n w $w l $l
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$n w $w l $l nx $array ny $array
+
+        # an array is centred on the box, so it is moved to its place
+        select cell ${name}_$n
+        move to [on_grid $xc]um [on_grid $yb]um
         select cell ${name}_$n
         lassign [box values] bx1 by1 bx2 by2
         select clear
         set top [expr {max($top, $by2 * 0.005)}]
 
-        # top plate down through metal3 to metal2
-        set xt [expr {$xc + 1.5}]
-        paint_rect m4 [expr {$xt - 0.5}] [expr {$yb - 1.9}] [expr {$xt + 0.5}] [expr {$yb + 1.0}]
-        paint_rect m3 [expr {$xt - 0.5}] [expr {$yb - 3.0}] [expr {$xt + 0.5}] [expr {$yb - 1.2}]
-        paint_via v3 $xt [expr {$yb - 1.55}] 0.32
-        paint_via v2 $xt [expr {$yb - 2.6}] 0.28
-        strap $xt [expr {$yb - 2.6}] $ty($ntop) 0.4
-        add_track $ntop $ty($ntop) $xt
+        # The kit joins the units of a column only, so each column gets its own pair of taps.
+        set column [expr {(($bx2 - $bx1) * 0.005 + 1.2) / $array}]
+        for {set k 0} {$k < $array} {incr k} {
+            set xt [expr {$bx1 * 0.005 + $k * $column + 2.0}]
+            paint_rect m4 [expr {$xt - 0.5}] [expr {$yb - 1.9}] [expr {$xt + 0.5}] [expr {$yb + 2.5}]
+            paint_rect m3 [expr {$xt - 0.5}] [expr {$yb - 3.0}] [expr {$xt + 0.5}] [expr {$yb - 1.2}]
+            paint_via v3 $xt [expr {$yb - 1.55}] 0.32
+            paint_via v2 $xt [expr {$yb - 2.6}] 0.28
+            strap $xt [expr {$yb - 2.6}] $ty($ntop) 0.4
+            add_track $ntop $ty($ntop) $xt
 
-        # bottom plate
-        set xp [expr {$xc + 4.5}]
-        paint_rect m3 [expr {$xp - 0.5}] [expr {$yb - 3.0}] [expr {$xp + 0.5}] [expr {$yb + 0.5}]
-        paint_via v2 $xp [expr {$yb - 2.6}] 0.28
-        strap $xp [expr {$yb - 2.6}] $ty($nbottom) 0.4
-        add_track $nbottom $ty($nbottom) $xp
+            set xp [expr {$xt + 3.0}]
+            paint_rect m3 [expr {$xp - 0.5}] [expr {$yb - 3.0}] [expr {$xp + 0.5}] [expr {$yb + 2.0}]
+            paint_via v2 $xp [expr {$yb - 2.6}] 0.28
+            strap $xp [expr {$yb - 2.6}] $ty($nbottom) 0.4
+            add_track $nbottom $ty($nbottom) $xp
+        }
 
         set xc [expr {$bx2 * 0.005 + 3.0}]
         incr n
@@ -333,7 +340,7 @@ set cb {4 4 vss i0 diode_b}
 set rf {4 4 vss i0 bias_p}
 set sk {4 4 vss i0 vc_inv}
 set tl {4 4 vss i0 tail}
-set s1 {4 4 shift_1 i0 gate_a}
+set s1 {4 4 shift_1 i0 tap}
 set s2 {4 4 shift_2 i0 shift_1}
 set s3 {4 4 vss i0 shift_2}
 
@@ -371,9 +378,9 @@ set specs [list \
     [list nfet bias_a [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum]] \
     [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum $ndum $s1 $s2 $s3 $ndum]] \
     [list bars scaling {{20 first comp} {100 vss vss} {100 vc scale_a} {100 scale scale_b} \
-        {100 gate_a scale_c} {100 sum scale_d} {100 vc_inv gate_b} {100 vc_inv scale_d} \
-        {100 sum scale_c} {100 gate_a scale_b} {100 scale scale_a} {100 vss vss}}] \
-    [list mim caps {{24 24 limit_a gate_a} {24 24 limit_b gate_b} {20 20 comp vc_inv}}] \
+        {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
+        {100 vc_inv scale_d} {100 sum scale_c} {100 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
+    [list mim caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2} {20 20 comp vc_inv 1}}] \
 ]
 
 # CHANNEL
