@@ -342,7 +342,9 @@ set sk {4 4 vss i0 vc_inv}
 set tl {4 4 vss i0 tail}
 set s1 {4 4 shift_1 i0 tap}
 set s2 {4 4 shift_2 i0 shift_1}
-set s3 {4 4 vss i0 shift_2}
+set s3 {4 4 shift_3 i0 shift_2}
+set s4 {4 4 shift_4 i0 shift_3}
+set s5 {4 4 vss i0 shift_4}
 
 set m1 {3 8 vss gate_a diode_a}
 set mr {3 8 vss vmid vmid}
@@ -376,7 +378,7 @@ set specs [list \
         {8 1 vss vss vss} $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss}]] \
     [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
     [list nfet bias_a [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum]] \
-    [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum $ndum $s1 $s2 $s3 $ndum]] \
+    [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum $ndum $s1 $s2 $s3 $s4 $s5 $ndum]] \
     [list bars scaling {{20 first comp} {100 vss vss} {100 vc scale_a} {100 scale scale_b} \
         {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
         {100 vc_inv scale_d} {100 sum scale_c} {100 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
