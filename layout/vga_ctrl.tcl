@@ -211,62 +211,70 @@ proc bar_block {name bars} {
     set ycur [expr {$yb + $n * 1.75 + 1.5}]
 }
 
-# MIM ROW
-# Each capacitor is {w l top bottom n}, an n by n array of units; both plates come down to tracks
-# below the row.
-proc mim_row {name caps} {
-    global ycur x0 pitch
-    set below {}
+# MIM CAPACITORS
+# Each capacitor is {w l top bottom n}, an n by n array of units, laid over the transistor rows
+# from the left at height y. Top plates leave on metal4 and bottom plates on metal3, one line
+# for each net below the capacitors, each line lower than those of the capacitors to its left,
+# so no line crosses a tap. The lines run to the channel and drop onto the trunks there.
+proc mim_over {name caps y} {
+    global x0 trunk reach
+    set order {}
     foreach cap $caps {
         foreach net [lrange $cap 2 3] {
-            if {[lsearch -exact $below $net] < 0} { lappend below $net }
+            if {[lsearch -exact $order $net] < 0} { lappend order $net }
         }
     }
-    set nb [llength $below]
     set i 0
-    foreach net $below {
-        set ty($net) [expr {$ycur + 0.2 + ($nb - 1 - $i) * $pitch}]
+    foreach net $order {
+        set yl($net) [expr {$y - 2.0 - $i * 1.5}]
+        set xend($net) 0
         incr i
     }
-    set yb [expr {$ycur + $nb * $pitch + 3.5}]
+
     set xc [expr {$x0 + 1.0}]
-    set top $yb
     set n 0
     foreach cap $caps {
         lassign $cap w l ntop nbottom array
-        box [on_grid $xc]um [on_grid $yb]um [on_grid $xc]um [on_grid $yb]um
+        box [on_grid $xc]um [on_grid $y]um [on_grid $xc]um [on_grid $y]um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$n w $w l $l nx $array ny $array
 
         # an array is centred on the box, so it is moved to its place
         select cell ${name}_$n
-        move to [on_grid $xc]um [on_grid $yb]um
+        move to [on_grid $xc]um [on_grid $y]um
         select cell ${name}_$n
         lassign [box values] bx1 by1 bx2 by2
         select clear
-        set top [expr {max($top, $by2 * 0.005)}]
 
         # The kit joins the units of a column only, so each column gets its own pair of taps.
         set column [expr {(($bx2 - $bx1) * 0.005 + 1.2) / $array}]
         for {set k 0} {$k < $array} {incr k} {
             set xt [expr {$bx1 * 0.005 + $k * $column + 2.0}]
-            paint_rect m4 [expr {$xt - 0.5}] [expr {$yb - 1.9}] [expr {$xt + 0.5}] [expr {$yb + 2.5}]
-            paint_rect m3 [expr {$xt - 0.5}] [expr {$yb - 3.0}] [expr {$xt + 0.5}] [expr {$yb - 1.2}]
-            paint_via v3 $xt [expr {$yb - 1.55}] 0.32
-            paint_via v2 $xt [expr {$yb - 2.6}] 0.28
-            strap $xt [expr {$yb - 2.6}] $ty($ntop) 0.4
-            add_track $ntop $ty($ntop) $xt
-
+            paint_rect m4 [expr {$xt - 0.5}] [expr {$yl($ntop) - 0.25}] [expr {$xt + 0.5}] [expr {$y + 2.5}]
+            set xend($ntop) [expr {max($xend($ntop), $xt + 0.5)}]
             set xp [expr {$xt + 3.0}]
-            paint_rect m3 [expr {$xp - 0.5}] [expr {$yb - 3.0}] [expr {$xp + 0.5}] [expr {$yb + 2.0}]
-            paint_via v2 $xp [expr {$yb - 2.6}] 0.28
-            strap $xp [expr {$yb - 2.6}] $ty($nbottom) 0.4
-            add_track $nbottom $ty($nbottom) $xp
+            paint_rect m3 [expr {$xp - 0.5}] [expr {$yl($nbottom) - 0.25}] [expr {$xp + 0.5}] [expr {$y + 2.0}]
+            set xend($nbottom) [expr {max($xend($nbottom), $xp + 0.5)}]
         }
-
+        set layer($ntop) m4
+        set layer($nbottom) m3
         set xc [expr {$bx2 * 0.005 + 3.0}]
         incr n
     }
-    set ycur [expr {$top + 1.0}]
+
+    foreach net $order {
+        set xt $trunk($net)
+        set yn $yl($net)
+        paint_rect $layer($net) [expr {$xt - 0.25}] [expr {$yn - 0.25}] $xend($net) [expr {$yn + 0.25}]
+        if {$layer($net) eq "m4"} {
+            paint_rect m3 [expr {$xt - 0.25}] [expr {$yn - 0.85}] [expr {$xt + 0.25}] [expr {$yn + 0.25}]
+            paint_via v3 $xt $yn 0.32
+            paint_via v2 $xt [expr {$yn - 0.6}] 0.28
+            lappend reach($net) [expr {$yn - 0.6}]
+        } else {
+            paint_via v2 $xt $yn 0.28
+            lappend reach($net) $yn
+        }
+    }
 }
 
 # Nets that a row puts on tracks
@@ -288,7 +296,7 @@ proc spec_nets {spec} {
 
 # TRACKS, TRUNKS AND LABELS
 proc draw_tracks {} {
-    global tracks trunk extent
+    global tracks trunk extent reach
     foreach key [array names tracks] {
         lassign [split $key ,] net y
         set xs $tracks($key)
@@ -302,6 +310,7 @@ proc draw_tracks {} {
         paint_rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         if {![info exists extent($net)]} { set extent($net) [list m1 [expr {$x2 - 0.3}] $y] }
     }
+    foreach net [array names reach] { lappend ys($net) {*}$reach($net) }
     foreach net [array names trunk] {
         set y1 [expr {[tcl::mathfunc::min {*}$ys($net)] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.2}]
@@ -366,6 +375,7 @@ set ld {2 2 vdd mirror mirror}
 set lo {2 2 vdd mirror first}
 
 # FLOOR PLAN, BOTTOM TO TOP
+set caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2} {20 20 comp vc_inv 1}}
 set specs [list \
     [list pfet mirror_a1 [mirror_row a]] \
     [list pfet mirror_a2 [mirror_row a]] \
@@ -382,13 +392,12 @@ set specs [list \
     [list bars scaling {{20 first comp} {100 vss vss} {100 vc scale_a} {100 scale scale_b} \
         {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
         {100 vc_inv scale_d} {100 sum scale_c} {100 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
-    [list mim caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2} {20 20 comp vc_inv 1}}] \
 ]
 
 # CHANNEL
 # Nets on more than one row get a metal2 trunk in the channel at the left.
 set order {}
-foreach spec $specs {
+foreach spec [concat $specs [list [list mim caps $caps]]] {
     foreach net [spec_nets $spec] {
         if {![info exists rows($net)]} { set rows($net) 0; lappend order $net }
         incr rows($net)
@@ -412,11 +421,11 @@ set ycur 0.5
 foreach spec $specs {
     lassign $spec kind name units
     switch $kind {
-        mim { mim_row $name $units }
         bars { bar_block $name $units }
         default { mos_row $name $kind $units }
     }
 }
+mim_over caps $caps 10.5
 draw_tracks
 
 set index 1
