@@ -1,5 +1,5 @@
 # GEOMETRY HELPERS
-set pitch 0.7
+set pitch 0.6   ;# metal1 tracks and metal2 trunks, 0.4 um wide
 
 proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
@@ -94,6 +94,9 @@ proc mos_row {name kind units} {
         incr i
     }
 
+    # The kit's box is 0.13 um below the diffusion (0.31 um of n-well for a pfet, 0.18 um to the
+    # side), its contact stripes sit 0.145 um in from the diffusion ends and its gate contact strip
+    # is centred 0.275 um (pfet 0.32 um) above the diffusion.
     set xd [expr {$x0 + 0.95}]
     set n 0
     foreach unit $units {
@@ -337,7 +340,8 @@ proc mirror_row {side} {
     set t [list 10 1 vdd diode_$side fold_$side]
     set k [list 10 1 vdd diode_$side limit_$side]
     set half [list $d $c1 $c2 $t $d $c1 $c2 $d $c1 $c2 $t $d $c1 $c2]
-    return [concat [list $::pdum] $half [list $k] [lreverse $half] [list $::pdum]]
+    set group [concat $half [list $k] [lreverse $half]]
+    return [concat [list $::pdum] $group $group [list $::pdum]]
 }
 
 set ndum {4 4 vss vss vss}
@@ -377,10 +381,8 @@ set lo {2 2 vdd mirror first}
 # FLOOR PLAN, BOTTOM TO TOP
 set caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2} {20 20 comp vc_inv 1}}
 set specs [list \
-    [list pfet mirror_a1 [mirror_row a]] \
-    [list pfet mirror_a2 [mirror_row a]] \
-    [list pfet mirror_b1 [mirror_row b]] \
-    [list pfet mirror_b2 [mirror_row b]] \
+    [list pfet mirror_a [mirror_row a]] \
+    [list pfet mirror_b [mirror_row b]] \
     [list pfet ratio [list {4 2 vdd vdd vdd} $pf $pf $pb $pf $pb $pf $pf {4 2 vdd vdd vdd} \
         {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd}]] \
     [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss} \
@@ -433,7 +435,7 @@ foreach net {vdd vss vc i0 ia1 ib1 ia2 ib2 ia_test ib_test} {
     if {[info exists extent($net)]} { label_net $net $index }
     incr index
 }
-foreach net {vmid gate_a gate_b sum vc_inv limit_a limit_b diode_a diode_b tail first bias_p} {
+foreach net {vmid gate_a gate_b sum vc_inv limit_a limit_b diode_a diode_b tail first bias_p tap} {
     if {[info exists extent($net)]} { label_net $net }
 }
 
