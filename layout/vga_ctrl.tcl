@@ -144,8 +144,6 @@ proc mos_row {name kind units} {
 # join their bars, others drop to a track below and run back to the channel.
 proc bar_block {name bars} {
     global ycur x0 pitch trunk
-    set lefts {}
-    foreach bar $bars { lappend lefts [lindex $bar 1] }
     set columns {}
     set below {}
     foreach bar $bars {
@@ -325,7 +323,7 @@ proc draw_tracks {} {
 proc label_net {net {index ""}} {
     global extent
     lassign $extent($net) layer x y
-    paint_rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    box [on_grid [expr {$x - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$x + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
     label $net c $layer
     if {$index ne ""} { port make $index }
 }
@@ -359,6 +357,7 @@ set s3 {4 4 shift_3 i0 shift_2}
 set s4 {4 4 shift_4 i0 shift_3}
 set s5 {4 4 vss i0 shift_4}
 
+# M1, M2 and the replica as two half-width units each, for a common centroid
 set m1 {3 8 vss gate_a diode_a}
 set mr {3 8 vss vmid vmid}
 set m2 {3 8 vss gate_b diode_b}
@@ -369,16 +368,18 @@ set tb {6 1 vss fold_b ib_test}
 set fb {6 1 vss fold_b fold_b}
 set ka {4 1 vss limit_a gate_a}
 set kb {4 1 vss limit_b gate_b}
-set in {8 1 tail sum mirror}
+set in {8 1 tail sum mirror}   ;# one finger of eight
 set ip {8 1 tail vmid first}
 
 set pf {4 2 vdd bias_p vmid}
 set pb {4 2 vdd bias_p bias_p}
+# Amplifier loads as half-width units, so the load pair can cross and the output keeps its ratio
 set po {2 2 vdd first vc_inv}
 set ld {2 2 vdd mirror mirror}
 set lo {2 2 vdd mirror first}
 
 # FLOOR PLAN, BOTTOM TO TOP
+# Each 200 um string resistor is two 100 um bars placed symmetrically about the centre bar pair.
 set caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2} {20 20 comp vc_inv 1}}
 set specs [list \
     [list pfet mirror_a [mirror_row a]] \
@@ -432,11 +433,11 @@ draw_tracks
 
 set index 1
 foreach net {vdd vss vc i0 ia1 ib1 ia2 ib2 ia_test ib_test} {
-    if {[info exists extent($net)]} { label_net $net $index }
+    label_net $net $index
     incr index
 }
 foreach net {vmid gate_a gate_b sum vc_inv limit_a limit_b diode_a diode_b tail first bias_p tap} {
-    if {[info exists extent($net)]} { label_net $net }
+    label_net $net
 }
 
 # The full DRC style loads its own CIF output style, so the GDS is written first.
