@@ -233,6 +233,7 @@ proc mim_over {name caps y} {
     }
 
     set xc [expr {$x0 + 1.0}]
+    set top $y
     set n 0
     foreach cap $caps {
         lassign $cap w l ntop nbottom array
@@ -259,6 +260,7 @@ proc mim_over {name caps y} {
         set layer($ntop) m4
         set layer($nbottom) m3
         set xc [expr {$bx2 * 0.005 + 3.0}]
+        set top [expr {max($top, $by2 * 0.005)}]
         incr n
     }
 
@@ -276,6 +278,7 @@ proc mim_over {name caps y} {
             lappend reach($net) $yn
         }
     }
+    return $top
 }
 
 # Nets that a row puts on tracks
@@ -380,27 +383,32 @@ set lo {2 2 vdd mirror first}
 
 # FLOOR PLAN, BOTTOM TO TOP
 # Each 200 um string resistor is two 100 um bars placed symmetrically about the centre bar pair.
-set caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2} {20 20 comp vc_inv 1}}
 set specs [list \
     [list pfet mirror_a [mirror_row a]] \
     [list pfet mirror_b [mirror_row b]] \
+    [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss}]] \
     [list pfet ratio [list {4 2 vdd vdd vdd} $pf $pf $pb $pf $pb $pf $pf {4 2 vdd vdd vdd} \
         {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd}]] \
-    [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss} \
-        {4 1 vss vss vss} $ka $kb {4 1 vss vss vss} \
-        {8 1 vss vss vss} $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss}]] \
-    [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
-    [list nfet bias_a [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum]] \
-    [list nfet bias_b [list $ndum $sk $sk $tl $sk $sk $tl $tl $sk $sk $tl $sk $sk $ndum $ndum $s1 $s2 $s3 $s4 $s5 $ndum]] \
-    [list bars scaling {{20 first comp} {100 vss vss} {100 vc scale_a} {100 scale scale_b} \
+    [list nfet amplifier [list $ndum $tl $tl {8 1 vss vss vss} \
+        $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss} $tl $tl $ndum \
+        $ndum $sk $sk $sk $sk $sk $sk $sk $sk $ndum {4 1 vss vss vss} $ka $kb {4 1 vss vss vss}]] \
+    [list bars feedback {{20 first comp}}] \
+    [list bars scaling {{100 vss vss} {100 vc scale_a} {100 scale scale_b} \
         {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
         {100 vc_inv scale_d} {100 sum scale_c} {100 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
+    [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
+    [list nfet bias [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum \
+        $ndum $s1 $s2 $s3 $s4 $s5 $ndum]] \
 ]
+
+# The limit capacitors lie over the mirror rows, the Miller capacitor over the amplifier rows.
+set limit_caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2}}
+set miller_caps {{20 20 comp vc_inv 1}}
 
 # CHANNEL
 # Nets on more than one row get a metal2 trunk in the channel at the left.
 set order {}
-foreach spec [concat $specs [list [list mim caps $caps]]] {
+foreach spec [concat $specs [list [list mim limit $limit_caps] [list mim miller $miller_caps]]] {
     foreach net [spec_nets $spec] {
         if {![info exists rows($net)]} { set rows($net) 0; lappend order $net }
         incr rows($net)
@@ -423,12 +431,14 @@ load vga_ctrl -silent
 set ycur 0.5
 foreach spec $specs {
     lassign $spec kind name units
+    set row_y($name) $ycur
     switch $kind {
         bars { bar_block $name $units }
         default { mos_row $name $kind $units }
     }
 }
-mim_over caps $caps 10.5
+set top [mim_over limit $limit_caps 8.0]
+mim_over miller $miller_caps [expr {max($top + 8.0, $row_y(ratio))}]
 draw_tracks
 
 set index 1
