@@ -1,5 +1,5 @@
 # GEOMETRY HELPERS
-set pitch 0.6   ;# metal1 tracks and metal2 trunks, 0.4 um wide
+set pitch 0.7   ;# metal1 tracks and metal2 trunks, 0.4 um wide
 
 proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
@@ -353,7 +353,7 @@ set ca {4 4 vss i0 diode_a}
 set cb {4 4 vss i0 diode_b}
 set rf {4 4 vss i0 bias_p}
 set sk {4 4 vss i0 vc_inv}
-set tl {4 4 vss i0 tail}
+set tl {4 4 tail i0 vss}   ;# drain and source swapped, so the tail stays on the track below
 set s1 {4 4 shift_1 i0 tap}
 set s2 {4 4 shift_2 i0 shift_1}
 set s3 {4 4 shift_3 i0 shift_2}
@@ -387,11 +387,12 @@ set specs [list \
     [list pfet mirror_a [mirror_row a]] \
     [list pfet mirror_b [mirror_row b]] \
     [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss}]] \
-    [list pfet ratio [list {4 2 vdd vdd vdd} $pf $pf $pb $pf $pb $pf $pf {4 2 vdd vdd vdd} \
-        {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd}]] \
-    [list nfet amplifier [list $ndum $tl $tl {8 1 vss vss vss} \
-        $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss} $tl $tl $ndum \
-        $ndum $sk $sk $sk $sk $sk $sk $sk $sk $ndum {4 1 vss vss vss} $ka $kb {4 1 vss vss vss}]] \
+    [list pfet ratio [list {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd} \
+        {4 2 vdd vdd vdd} $pf $pf $pb $pf $pb $pf $pf {4 2 vdd vdd vdd}]] \
+    [list nfet amplifier [list {8 1 vss vss vss} \
+        $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss} \
+        $ndum $tl $tl $tl $tl $ndum $ndum $sk $sk $sk $sk $sk $sk $sk $sk $ndum \
+        {4 1 vss vss vss} $ka $kb {4 1 vss vss vss}]] \
     [list bars feedback {{20 first comp}}] \
     [list bars scaling {{100 vss vss} {100 vc scale_a} {100 scale scale_b} \
         {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
