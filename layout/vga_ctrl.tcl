@@ -74,8 +74,12 @@ proc row_nets {kind units} {
 # TRANSISTOR ROW
 # Each unit is {w l source gate drain}, one kit device with its own straps.
 proc mos_row {name kind units} {
-    global ycur x0 pitch
+    global ycur x0 pitch track_order
     lassign [row_nets $kind $units] rail above below
+    if {[info exists track_order($name)]} {
+        if {[lsort $track_order($name)] ne [lsort $above]} { error "track order of $name: $above" }
+        set above $track_order($name)
+    }
     set nb [llength $below]
     set i 0
     foreach net $below {
@@ -401,6 +405,10 @@ set specs [list \
     [list nfet bias [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum \
         $ndum $s1 $s2 $s3 $s4 $s5 $ndum]] \
 ]
+
+# Quiet nets between the amplifier's high-impedance tracks
+set track_order(ratio) {mirror bias_p first vmid vc_inv}
+set track_order(amplifier) {sum i0 mirror vmid first limit_a vc_inv gate_a limit_b gate_b}
 
 # The limit capacitors lie over the mirror rows, the Miller capacitor over the amplifier rows.
 set limit_caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2}}
