@@ -410,9 +410,9 @@ set specs [list \
 set track_order(ratio) {mirror bias_p first vmid vc_inv}
 set track_order(amplifier) {sum i0 mirror vmid first limit_a vc_inv gate_a limit_b gate_b}
 
-# The limit capacitors lie over the mirror rows, the Miller capacitor over the amplifier rows.
-set limit_caps {{16 16 limit_a vss 2} {16 16 limit_b vss 2}}
-set miller_caps {{20 20 comp vc_inv 1}}
+# The limit capacitors lie over the mirror rows, the Miller and lead capacitors over the amplifier rows.
+set limit_caps {{15 15 limit_a vss 3} {15 15 limit_b vss 3}}
+set miller_caps {{20 20 comp vc_inv 1} {14 14 sum vc_inv 1}}
 
 # CHANNEL
 # Nets on more than one row get a metal2 trunk in the channel at the left.
