@@ -386,21 +386,21 @@ set ld {2 2 vdd mirror mirror}
 set lo {2 2 vdd mirror first}
 
 # FLOOR PLAN, BOTTOM TO TOP
-# Each 200 um string resistor is two 100 um bars placed symmetrically about the centre bar pair.
+# Each string resistor is two equal bars placed symmetrically about the centre bar pair.
 set specs [list \
     [list pfet mirror_a [mirror_row a]] \
     [list pfet mirror_b [mirror_row b]] \
     [list nfet folds [list {6 1 vss vss vss} $ta $ta $fa $ta $ta $tb $tb $fb $tb $tb {6 1 vss vss vss}]] \
     [list pfet ratio [list {2 2 vdd vdd vdd} $po $po $po $po $ld $lo $lo $ld $po $po $po $po {2 2 vdd vdd vdd} \
-        {4 2 vdd vdd vdd} $pf $pf $pb $pf $pb $pf $pf {4 2 vdd vdd vdd}]] \
+        {4 2 vdd vdd vdd} $pf $pf $pb $pf $pf $pb $pf $pf {4 2 vdd vdd vdd}]] \
     [list nfet amplifier [list {8 1 vss vss vss} \
         $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in $in $ip $ip $in {8 1 vss vss vss} \
         $ndum $tl $tl $tl $tl $ndum $ndum $sk $sk $sk $sk $sk $sk $sk $sk $ndum \
         {4 1 vss vss vss} $ka $kb {4 1 vss vss vss}]] \
     [list bars feedback {{20 first comp}}] \
-    [list bars scaling {{100 vss vss} {100 vc scale_a} {100 scale scale_b} \
+    [list bars scaling {{100 vss vss} {100 vc scale_a} {78 scale scale_b} \
         {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
-        {100 vc_inv scale_d} {100 sum scale_c} {100 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
+        {100 vc_inv scale_d} {100 sum scale_c} {78 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
     [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
     [list nfet bias [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum \
         $ndum $s1 $s2 $s3 $s4 $s5 $ndum]] \
