@@ -42,7 +42,7 @@ xmtn outn h vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.
 * INPUT COMMON MODE
 xmpv vicm pa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; Ia/16
 xmrv vicm vicm sr vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 nf=1 ad=1.812 as=1.812 pd=13.08 ps=13.08   ; pair at 1/8, Ia/16
-xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long, so the tail keeps its drain margin at minimum gain
+xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long, so the tail keeps its drain margin at minimum gain
 
 * OUTPUT COMMON MODE READ-OUT
 xrcp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=540   ; about 500 kohm
