@@ -10,7 +10,7 @@ xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=6
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24   ; 25/96 of Ib, five 1.25/0.75 unit fingers; the share places the HD3 null at the 20 dB point
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24   ; 35/128 of Ib, five 1.25/0.75 unit fingers; the share places the HD3 null at the 20 dB point
 xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24
 
 * IA/2 SOURCES
@@ -20,7 +20,7 @@ xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26
 xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * IB/2 SINKS
-xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   ; 6/5 of the load, so the trim spans part of Ia/2 and of Ib/2
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   ; 8/7 of the load, so the trim spans part of Ia/2 and of Ib/2
 xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * CMFB SENSE AND FOLD
@@ -32,7 +32,7 @@ xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 p
 * CMFB REFERENCE
 xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   ; Ib/4
 xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.75 nf=16 ad=2.9 as=3.2625 pd=24.64 ps=27.72   ; Ib/4 in 16 fingers
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.75 nf=20 ad=3.625 as=3.9875 pd=30.8 ps=33.88   ; 5/16 of Ib, what the six sense fingers carry when the loads are right
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=26.25 l=0.75 nf=21 ad=3.9875 as=3.9875 pd=33.88 ps=33.88   ; 21/64 of Ib, what the six sense fingers carry when the loads are right
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, dominant pole of the loop
 
 * TRIM
