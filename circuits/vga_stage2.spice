@@ -10,8 +10,8 @@ xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=6
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24   ; 35/128 of Ib, five 1.25/0.75 unit fingers; the share places the HD3 null at the 20 dB point
-xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.75 nf=5 ad=1.0875 as=1.0875 pd=9.24 ps=9.24
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24   ; 17/64 of Ib, four 1.25/0.6 unit fingers; the share places the HD3 null at the 20 dB point
+xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 
 * IA/2 SOURCES
 xmfa pa ia vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   ; fold, Ia/16
@@ -20,19 +20,19 @@ xmsp outp pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26
 xmsn outn pa vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * IB/2 SINKS
-xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   ; 8/7 of the load, so the trim spans part of Ia/2 and of Ib/2
+xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48   ; 20/17 of the load, so the trim spans part of Ia/2 and of Ib/2
 xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * CMFB SENSE AND FOLD
-xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.75 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16   ; three fingers, 3/5 of a load
-xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.75 nf=3 ad=0.725 as=0.725 pd=6.16 ps=6.16
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.6 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; two fingers, half a load
+xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.6 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the fold makes the loop negative
 xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; long for gain at H
 
 * CMFB REFERENCE
 xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   ; Ib/4
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.75 nf=16 ad=2.9 as=3.2625 pd=24.64 ps=27.72   ; Ib/4 in 16 fingers
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=26.25 l=0.75 nf=21 ad=3.9875 as=3.9875 pd=33.88 ps=33.88   ; 21/64 of Ib, what the six sense fingers carry when the loads are right
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=16 ad=2.9 as=3.2625 pd=24.64 ps=27.72   ; Ib/4 in 16 fingers
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=21.25 l=0.6 nf=17 ad=3.2625 as=3.2625 pd=27.72 ps=27.72   ; 17/64 of Ib, what the four sense fingers carry when the loads are right
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, dominant pole of the loop
 
 * TRIM
