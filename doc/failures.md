@@ -39,7 +39,9 @@ The last sizing went in. At ss 1.62 V 0 C stage 1's own HD3 (about -44 dBc) limi
 | 4 x 1.25/1.25, k = 2.5 | -44.9 | -44.3 | -41.9 | 44.8 / 39.5 dB |
 | 4 x 1.25/1.0, k = 3, scale 0.36 | -45.8 | -44.0 | -41.4 | 47.5 / 41.5 dB |
 
-A smaller stage-2 share deepens the null but flattens the bottom of the law, and the fast hot corner has no span to give, because vc = 0.3 to 1.4 V covers only x = -0.8 to 0.8 there. Fix: k = 3 (six PMOS units into the replica), which widens the window at ss 1.62 V 0 C from 0.65 to 0.69 V, so the scale could rise to 0.36, and four 1.25/1.0 stage-2 load fingers. hd3_mc then holds -40 dBc in 30 of 30 samples at ss 1.62 V 0 C (worst -40.8 dBc). The margins left at ff 1.98 V 70 C are 2.5 dB of span and 1.5 dB of linear span on the schematic.
+A smaller stage-2 share deepens the null but flattens the bottom of the law, and the fast hot corner has little span to give, because vc = 0.3 to 1.4 V covers only x = -0.8 to 0.8 there. Output capacitance on stage 2 also costs null depth, about 0.23 dB for each 10 fF. Fix: k = 3 (six PMOS units into the replica), which widens the window at ss 1.62 V 0 C from 0.65 to 0.69 V, so the scale could rise to 0.36, and stage-2 loads, sense copies and reference on a short 1.25/0.6 unit with a share of 7/32 of Ib. hd3_mc then gives -43.8 dBc at ss 1.62 V 0 C, -47.5 at tt, -44.1 at ff 1.98 V 0 C, -48.7 at ss 1.62 V 70 C and -44.7 at ff 1.98 V 70 C, holds -40 dBc in 30 of 30 samples at ss 1.62 V 0 C (worst -40.1 dBc, sigma 1.4 dB), and leaves 48.5 dB of span and 43.1 dB of linear span at ff 1.98 V 70 C, all on the schematic.
+
+**The stage-2 share first tried for the scaled control stage missed HD3 at ff 1.98 V 0 C.** The 1.25/0.6 unit at a share of 17/64 of Ib, centred with the unscaled control stage, gave -39.4 dBc there once k and the scale changed. Fix: the reference copy at 14 of 16 fingers, which is the share above.
 
 ## Control stage
 
