@@ -43,6 +43,16 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 
 **The stage-2 share first tried for the scaled control stage missed HD3 at ff 1.98 V 0 C.** The 1.25/0.6 unit at a share of 17/64 of Ib, centred with the unscaled control stage, gave -39.4 dBc there once k and the scale changed. Fix: the reference copy at 14 of 16 fingers, which is the share above.
 
+**Longer load units cut HD3 instead of helping it.** Stage 1 on a 1.25/1.4 unit with four loads and stage 2 on a 1.25/1.0 unit with eight halved the share sigma, but HD3 at ss 1.62 V 0 C moved to -37.8 dBc, and no stage-2 share brought it below about -41 dBc. The extra gate area on the stage-2 output was the cause. Fix: a short stage-2 unit with fewer load fingers.
+
+**A stage-2 share above about 2.6 times its input current left the trim without range.** Twelve and thirteen reference fingers gave identical results. That range is not used.
+
+**A longer stage-2 pair (50/1, 50/0.7) cost bandwidth.** Bandwidth fell to 5.85 and 6.09 MHz. Not used.
+
+**A stage-1 unit of 1.25/1.4 with three loads slowed the gain reset.** Recovery at ss 1.62 V 0 C grew to 10.2 us, because the load Vsg steps further. Fix: the 1.25/1.05 unit, which keeps W/L at 3.57. A 5 or 6 pF stage-1 H capacitor raised the CMFB margin to 57 and 61 deg but lengthened the recovery, so it stays at 4 pF.
+
+**Stage-2 vicm replica tail for the reset (second attempt at the recovery target).** The stage-2 xmrt at 1/5 instead of 1/4 keeps the stage-2 tail out of triode when the stage-1 common mode drops at a reset, and brought recovery within 5 us at every corner with the earlier control stage (4.7 us at ss 1.62 V 0 C), for about 1 dB of maximum gain at ss. 1/6 cost 2 to 3.5 dB and 1/8 up to 13 dB of maximum gain, so they were not used.
+
 ## Control stage
 
 **A series PMOS drain limit could not be built.** With |Vtp| at 1.0 to 1.1 V its gate would have had to sit below ground at ss, 1.62 V. Fix: the limit compares a copy of each branch current with a sink and clamps the M1 or M2 gate.
