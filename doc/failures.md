@@ -51,7 +51,7 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 
 **A stage-1 unit of 1.25/1.4 with three loads slowed the gain reset.** Recovery at ss 1.62 V 0 C grew to 10.2 us, because the load Vsg steps further. Fix: the 1.25/1.05 unit, which keeps W/L at 3.57. A 5 or 6 pF stage-1 H capacitor raised the CMFB margin to 57 and 61 deg but lengthened the recovery, so it stays at 4 pF.
 
-**Stage-2 vicm replica tail for the reset (second attempt at the recovery target).** The stage-2 xmrt at 1/5 instead of 1/4 keeps the stage-2 tail out of triode when the stage-1 common mode drops at a reset, and brought recovery within 5 us at every corner with the earlier control stage (4.7 us at ss 1.62 V 0 C), for about 1 dB of maximum gain at ss. 1/6 cost 2 to 3.5 dB and 1/8 up to 13 dB of maximum gain, so they were not used.
+**Stage-2 vicm replica tail for the reset (second attempt at the recovery target).** The stage-2 xmrt at 1/5 instead of 1/4 keeps the stage-2 tail out of triode when the stage-1 common mode drops at a reset, and brought recovery within 5 us at every corner with the earlier control stage (4.7 us at ss 1.62 V 0 C), for about 1 dB of maximum gain at ss. 1/6 cost 2 to 3.5 dB and 1/8 9 to 13 dB of maximum gain, so they were not used.
 
 ## Control stage
 
