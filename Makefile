@@ -37,6 +37,13 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && $(MAGIC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	test -s $@
 
+# A PNG of each drawn cell whose GDS is built, in doc/
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots:
+	for cell in $(DRAWN); do \
+	  if [ -s build/gds/$$cell.gds ]; then $(KLAYOUT_PYTHON) layout/png.py $$cell || exit 1; fi; \
+	done
+
 # Shortest benches at the crossings beyond the five corners, by hand
 CROSSINGS := x_ss_lowrc_1v62_0c x_ff_highrc_1v98_70c x_ff_1v62_70c x_ss_highrc_1v98_0c
 crossings: venv

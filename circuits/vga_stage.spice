@@ -48,9 +48,4 @@ xmrt sr vicm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2
 xrcp outp cm vss sky130_fd_pr__res_high_po w=0.35 l=540   ; about 500 kohm
 xrcn outn cm vss sky130_fd_pr__res_high_po w=0.35 l=540
 
-* WIRE LOADS
-cwop outp vss 10f   ; wire load estimate
-cwon outn vss 10f   ; wire load estimate
-cwt tail vss 5f   ; wire load estimate
-cwh h vss 3f   ; wire load estimate
 .ends

@@ -1,0 +1,452 @@
+drc off
+load vga_stage -silent
+box 0 0 0 0
+
+# GEOMETRY HELPERS
+
+proc g {v} {return [expr {round($v * 200) / 200.0}]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+    rect m2 [- $x 0.13] [- $y 0.18] [+ $x 0.13] [+ $y 0.18]
+    rect m1 [- $x 0.18] [- $y 0.13] [+ $x 0.18] [+ $y 0.13]
+}
+
+proc via2 {x y} {
+    rect via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+    rect m2 [- $x 0.14] [- $y 0.19] [+ $x 0.14] [+ $y 0.19]
+    rect m3 [- $x 0.19] [- $y 0.165] [+ $x 0.19] [+ $y 0.165]
+}
+
+proc via3 {x y} {
+    rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    rect m4 [- $x 0.165] [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
+    rect m3 [- $x 0.21] [- $y 0.16] [+ $x 0.21] [+ $y 0.16]
+}
+
+proc + {a b} {expr {$a + $b}}
+proc - {a b} {expr {$a - $b}}
+
+proc lab {net layer x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net center $layer
+}
+
+# A tap ring of diffusion, contact and li, drawn on the rectangle's edges
+proc ring {x0 y0 x1 y1 diff cont} {
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect $diff [- $a 0.205] [- $b 0.205] [+ $c 0.205] [+ $d 0.205]
+        rect $cont [+ $a 0.3] [- $b 0.085] [- $c 0.3] [+ $d 0.085]
+        rect li [- $a 0.145] [- $b 0.145] [+ $c 0.145] [+ $d 0.145]
+    }
+    foreach {a b c d} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect $diff [- $a 0.205] [- $b 0.205] [+ $c 0.205] [+ $d 0.205]
+        rect $cont [- $a 0.085] [+ $b 0.3] [+ $c 0.085] [- $d 0.3]
+        rect li [- $a 0.145] [- $b 0.145] [+ $c 0.145] [+ $d 0.145]
+    }
+}
+
+# li of a ring to an m2 rail
+proc tie {x y} {
+    rect mcon [- $x 0.085] [- $y 0.085] [+ $x 0.085] [+ $y 0.085]
+    rect m1 [- $x 0.145] [- $y 0.18] [+ $x 0.145] [+ $y 0.18]
+    via1 $x $y
+}
+
+# DEVICE ROWS
+# A unit is {name kind w l nf gate columns side extra}; columns name the net of
+# each source or drain stripe from left to right (NET:KEY picks another track of
+# the net, NET:free a stripe strapped by hand), side puts the gate pads above
+# (top) or below (bottom) the diffusion, and extra holds more generator
+# parameters. Units sit 0.27 um apart.
+
+set gap 0.27
+
+proc unit_width {kind l nf} {
+    set width [expr {$nf * $l + ($nf + 1) * 0.29}]
+    if {$kind eq "p"} {set width [expr {$width + 0.36}]}
+    return $width
+}
+
+proc row_width {units} {
+    set total [expr {-$::gap}]
+    foreach u $units {
+        lassign $u name kind w l nf
+        set total [expr {$total + [unit_width $kind $l $nf] + $::gap}]
+    }
+    return $total
+}
+
+# Place a row with its diffusion bottom at y, centred on xc
+proc row {xc y units} {
+    set x [expr {$xc - [row_width $units] / 2.0}]
+    set placed {}
+    foreach u $units {
+        lassign $u name kind w l nf gate cols side extra
+        if {$kind eq "n"} {
+            set edge 0.145
+            set off [expr {$side eq "top" ? 0.13 : 0.44}]
+            set pad {0.16 0.39 0.05 0.28}
+        } else {
+            set edge 0.325
+            set off [expr {$side eq "top" ? 0.31 : 0.5}]
+            set pad {0.205 0.435 0.065 0.295}
+        }
+        set t [expr {$side eq "top"}]
+        box [g $x]um [g [- $y $off]]um [g $x]um [g [- $y $off]]um
+        magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name w [g [expr {double($w) / $nf}]] l $l nf $nf \
+            guard 0 topc $t botc [expr {!$t}] {*}$extra
+        set colx {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend colx [expr {$x + $edge + $k * ($l + 0.29)}]
+        }
+        set top [expr {$y + double($w) / $nf}]
+        if {$t} {
+            set pad0 [expr {$top + [lindex $pad 0]}]
+            set pad1 [expr {$top + [lindex $pad 1]}]
+        } else {
+            set pad0 [expr {$y - $off + [lindex $pad 2]}]
+            set pad1 [expr {$y - $off + [lindex $pad 3]}]
+        }
+        lappend placed [list $name $gate $cols $colx $y $top $pad0 $pad1 $side]
+        set x [expr {$x + [unit_width $kind $l $nf] + $::gap}]
+    }
+    return $placed
+}
+
+# Straps of a placed row: gate bars in m1, every other stripe by via1 to its m2
+# track at the height given in tracks (a dict of net and y). A stripe on the
+# gate's own net (a diode or a dummy) runs into the gate bar instead.
+proc straps {placed tracks} {
+    global span
+    set runs {}
+    foreach p $placed {
+        lassign $p name gate cols colx y0 y1 pad0 pad1 side
+        set left [expr {[lindex $colx 0] + 0.165}]
+        set right [expr {[lindex $colx end] - 0.165}]
+        foreach key $cols x $colx {
+            set net [lindex [split $key :] 0]
+            if {$net eq $gate} {
+                set left [expr {min($left, $x - 0.115)}]
+                set right [expr {max($right, $x + 0.115)}]
+                if {$side eq "top"} {
+                    rect m1 [- $x 0.115] $y1 [+ $x 0.115] $pad1
+                } else {
+                    rect m1 [- $x 0.115] $pad0 [+ $x 0.115] $y0
+                }
+            }
+            if {[dict exists $tracks $key]} {
+                set yt [dict get $tracks $key]
+                if {$yt < $y0} {
+                    rect m1 [- $x 0.115] [- $yt 0.13] [+ $x 0.115] $y0
+                } elseif {$yt > $y1} {
+                    rect m1 [- $x 0.115] $y1 [+ $x 0.115] [+ $yt 0.13]
+                }
+                via1 $x $yt
+                extend $net $yt $x
+            } elseif {$net ne $gate && ![string match *:free $key]} {
+                error "no track for $net in $name"
+            }
+        }
+        if {$side eq "top"} {
+            set bar [list $pad0 [+ $pad0 0.5]]
+        } else {
+            set bar [list [- $pad1 0.5] $pad1]
+        }
+        set found -1
+        for {set i [expr {[llength $runs] - 1}]} {$i >= 0} {incr i -1} {
+            if {[lindex $runs $i 1] eq $bar} {set found $i; break}
+        }
+        if {$found >= 0 && [lindex $runs $found 0] eq $gate} {
+            lset runs $found 3 $right
+        } else {
+            lappend runs [list $gate $bar $left $right]
+        }
+    }
+    foreach r $runs {
+        lassign $r gate bar left right
+        rect m1 $left [lindex $bar 0] $right [lindex $bar 1]
+    }
+    return $runs
+}
+
+# Track extents, drawn once every via and spine is known
+proc extend {net y x} {
+    global span
+    set key "$net,$y"
+    if {[info exists span($key)]} {
+        lassign $span($key) a b
+        set span($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+
+proc tracks_draw {} {
+    global span
+    foreach key [array names span] {
+        lassign [split $key ,] net y
+        lassign $span($key) a b
+        rect m2 [- $a 0.2] [- $y 0.15] [+ $b 0.2] [+ $y 0.15]
+    }
+}
+
+# A vertical m3 link at x through the m2 tracks of net at the given heights
+proc spine {net x ys} {
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    rect m3 [- $x 0.2] [- $lo 0.2] [+ $x 0.2] [+ $hi 0.2]
+    foreach y $ys {
+        via2 $x $y
+        extend $net $y $x
+    }
+}
+
+# Centre of a gate bar
+proc barc {kind side y w} {
+    if {$side eq "top"} {
+        return [expr {$y + $w + ($kind eq "n" ? 0.16 : 0.205) + 0.25}]
+    }
+    return [expr {$y - 0.16 - 0.25}]
+}
+
+proc dummy {name kind w l rail {side top}} {
+    return [list $name $kind $w $l 1 $rail [list $rail $rail] $side]
+}
+
+# NMOS MIRRORS
+# Ia copies on the left, Ib copies in the middle under the outputs, the CMFB
+# fold on the right.
+
+set yn2 0.0
+set ia_units [list [dummy dia0 n 2 1 vss] \
+    [list xmfa n 2 1 1 ia {pa vss} top] \
+    [list xmt0 n 16 1 8 ia {vss tail vss tail vss tail vss tail vss} top] \
+    [list xmia n 4 1 2 ia {vss ia vss} top] \
+    [list xmt1 n 16 1 8 ia {vss tail vss tail vss tail vss tail vss} top] \
+    [dummy dia1 n 2 1 vss]]
+set ib_units [list [dummy dib0 n 2 1 vss] \
+    [list xmrb0 n 2 1 1 ib {pr vss} top] \
+    [list xmkp n 4 1 2 ib {vss outp vss} top] \
+    [list xmib n 4 1 2 ib {vss ib vss} top] \
+    [list xmkn n 4 1 2 ib {vss outn vss} top] \
+    [list xmrb1 n 2 1 1 ib {pr vss} top] \
+    [dummy dib1 n 2 1 vss]]
+set fold_units [list \
+    [list xmnf n 8 4 2 sn {vss sn vss} top] \
+    [list xmnh n 8 4 2 sn {vss h vss} top]]
+set n2 [dict create vss -0.7 outp -1.4 tail -2.1 pa -2.8 outn -3.5 pr -4.2 h -4.9]
+
+set wib [row_width $ib_units]
+set xia [expr {-$wib / 2 - 1.0 - [row_width $ia_units] / 2}]
+set xfold [expr {$wib / 2 + 1.0 + [row_width $fold_units] / 2}]
+straps [row $xia $yn2 $ia_units] $n2
+straps [row 0 $yn2 $ib_units] $n2
+straps [row $xfold $yn2 $fold_units] $n2
+
+# INPUT PAIR
+# Single fingers in ABBA order (A is xmpp on gp, B is xmpn on gn); A has its
+# gate bar above the row and B below. The drain contacts of A are strapped at
+# the bottom of the row and those of B at the top, so the two outputs never run
+# side by side.
+
+set yn1 6.5
+set alow {viadrn -25 viasrc +25}
+set bhigh {viadrn +25 viasrc -25}
+set pair [list [dummy dp0 n 10 1 vss] [list pp0 n 10 1 1 gp {tail:top outn} top $alow]]
+for {set i 0} {$i < 12} {incr i} {
+    lappend pair [list pn[expr {2 * $i + 1}] n 20 1 2 gn {tail outp tail} bottom $bhigh]
+    lappend pair [list pp[expr {2 * $i + 1}] n 20 1 2 gp {tail:top outn tail:top} top $alow]
+}
+lappend pair [list pn25 n 10 1 1 gn {tail outp} bottom $bhigh] [dummy dp1 n 10 1 vss bottom]
+set n1 [dict create sr [+ $yn1 0.25] outn [+ $yn1 0.5] tail [+ $yn1 2.4] \
+    tail:top [+ $yn1 7.6] outp [+ $yn1 9.65]]
+set wpair [row_width $pair]
+set pair_placed [row 0 $yn1 $pair]
+straps $pair_placed $n1
+
+# INPUT COMMON MODE REPLICA
+set replica [list [list xmrv n 30 1 3 vicm {sr vicm sr vicm} top] \
+    [list xmrt n 1 2.5 1 vicm {sr vss:free} top]]
+set xrep [expr {$wpair / 2 + 0.6 + [row_width $replica] / 2}]
+set rep [row $xrep $yn1 $replica]
+straps $rep $n1
+
+# xmrt's gate bar sits low on its short finger; join it to xmrv's diode stripe
+set rvx [lindex $rep 0 3 end]
+set rtbar [barc n top $yn1 1]
+rect m1 [- $rvx 0.115] [- $rtbar 0.25] [+ [lindex $rep 1 3 0] 0.4] [+ $rtbar 0.25]
+
+# SUBSTRATE RING
+set nx0 [expr {-$wpair / 2 - 0.75}]
+set nx1 [expr {$xrep + [row_width $replica] / 2 + 0.7}]
+set ny0 -5.9
+set ny1 17.9
+ring $nx0 $ny0 $nx1 $ny1 psd psc
+foreach x [list $nx0 $nx1] {
+    tie $x [dict get $n2 vss]
+    extend vss [dict get $n2 vss] $x
+}
+
+# The pair's dummies reach the ring on their gate bars, so that no vss track
+# runs along the outputs; xmrt's source joins the right-hand bar.
+set dbar [barc n top $yn1 10]
+rect m1 $nx0 [- $dbar 0.25] [+ [lindex $pair_placed 0 3 0] 0.1] [+ $dbar 0.25]
+tie $nx0 $dbar
+set dbar [barc n bottom $yn1 10]
+rect m1 [- [lindex $pair_placed end 3 end] 0.1] [- $dbar 0.25] $nx1 [+ $dbar 0.25]
+tie $nx1 $dbar
+set rtx [lindex $rep 1 3 1]
+rect m1 [- $rtx 0.115] $dbar [+ $rtx 0.115] $yn1
+
+# IA/2 SOURCES
+# Interleaved around the fold diode xmpa and the replica source xmpv.
+
+set yp1 22.3
+set sources [list [dummy dsa0 p 3 2 vdd] [list xmsp0 p 3 2 1 pa {outp vdd} top]]
+foreach {name net} {xmsn0 outn xmsp1 outp xmsn1 outn} {
+    lappend sources [list $name p 6 2 2 pa [list vdd $net vdd] top]
+}
+lappend sources [list xmpa p 3 2 1 pa {pa vdd} top] [list xmpv p 3 2 1 pa {vicm vdd} top]
+foreach {name net} {xmsp2 outp xmsn2 outn xmsp3 outp} {
+    lappend sources [list $name p 6 2 2 pa [list vdd $net vdd] top]
+}
+lappend sources [list xmsn3 p 3 2 1 pa {outn vdd} top] [dummy dsa1 p 3 2 vdd]
+set p1 [dict create outp [- $yp1 0.7] vdd [- $yp1 1.4] vicm [- $yp1 2.1] outn [- $yp1 2.8]]
+straps [row 0 $yp1 $sources] $p1
+
+# TRIM
+set yp3 28.6
+set trims [list [list xmtp0 p 8 4 2 h {vdd outp vdd} top] [list xmtn0 p 8 4 2 h {vdd outn vdd} top] \
+    [list xmtn1 p 8 4 2 h {vdd outn vdd} top] [list xmtp1 p 8 4 2 h {vdd outp vdd} top]]
+set p3 [dict create outp [- $yp3 0.7] vdd [- $yp3 1.4] outn [- $yp3 2.1]]
+straps [row 0 $yp3 $trims] $p3
+
+# LOADS, SENSE COPIES AND REFERENCE
+# One row of identical fingers, every one with its drain on the left.
+
+set yp2 35.9
+set loads [list [dummy dl0 p 1.25 0.7 vdd]]
+foreach {name gate drain} {
+    xmln0 outn outn xmsen outn sn xmln1 outn outn
+    xmpr0 pr pr xmph0 pr h xmpr1 pr pr xmph1 pr h xmpr2 pr pr
+    xmlp0 outp outp xmsep outp sn xmlp1 outp outp
+} {
+    lappend loads [list $name p 1.25 0.7 1 $gate [list $drain vdd] top]
+}
+lappend loads [dummy dl1 p 1.25 0.7 vdd]
+set p2 [dict create vdd [- $yp2 0.7] sn [- $yp2 1.4] h [- $yp2 2.1]]
+straps [row 0 $yp2 $loads] $p2
+
+# N-WELL AND ITS RING
+set px [expr {[row_width $sources] / 2 + 1.0}]
+set py0 18.7
+set py1 38.6
+rect nwell [- -$px 0.4] [- $py0 0.4] [+ $px 0.4] [+ $py1 0.4]
+ring -$px $py0 $px $py1 nsd nsc
+foreach y [list [dict get $p1 vdd] [dict get $p3 vdd] [dict get $p2 vdd]] {
+    foreach x [list -$px $px] {
+        tie $x $y
+        extend vdd $y $x
+    }
+}
+
+# OUTPUT COMMON MODE READ-OUT
+# Each resistor has its output end right above its output spine and its cm
+# end away from the signal wiring.
+
+set xout 6.5
+set yres 40.8
+set term 1.645
+box [g [- -$xout 16.51]]um [g $yres]um [g [- -$xout 16.51]]um [g $yres]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcn w 0.35 l 27 nx 20 snake 1 guard 1
+box [g [- $xout 0.74]]um [g $yres]um [g [- $xout 0.74]]um [g $yres]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcp w 0.35 l 27 nx 20 snake 1 guard 1
+set yt [+ $yres $term]
+set ycm 39.8
+foreach x [list -$xout $xout [- -$xout 15.77] [+ $xout 15.77]] {
+    rect mcon [- $x 0.085] [- $yt 0.5] [+ $x 0.085] [+ $yt 0.5]
+    rect m1 [- $x 0.145] [- $yt 0.56] [+ $x 0.145] [+ $yt 0.56]
+    via1 $x $yt
+}
+foreach x [list [- -$xout 15.77] [+ $xout 15.77]] {
+    rect m2 [- $x 0.15] $ycm [+ $x 0.15] $yt
+}
+rect m2 [- -$xout 15.92] [- $ycm 0.15] [+ $xout 15.92] [+ $ycm 0.15]
+
+# MIM CAPACITOR AT H
+# Four units; the top plates are joined below the array and the bottom plates
+# above it.
+
+set xc [expr {$nx1 + 3.5 + 25.56}]
+set yc 20.0
+box [g $xc]um [g $yc]um [g $xc]um [g $yc]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch w 22.5 l 22.5 nx 2 ny 2
+foreach {a b} {-24.9 -3.3  0.6 22.3} {
+    rect m4 [+ $xc $a] [+ $yc -25.1] [+ $xc $b] [+ $yc -24.5]
+}
+rect m4 [+ $nx1 0.7] [+ $yc -25.7] [+ $xc 22.3] [+ $yc -25.1]
+foreach {a b} {-1.72 -1.2  23.84 24.36} {
+    rect m4 [+ $xc $a] [+ $yc 23.3] [+ $xc $b] [+ $yc 23.9]
+}
+set xvc [+ $px 1.5]
+rect m4 [- $xvc 0.2] [+ $yc 23.9] [+ $xc 24.36] [+ $yc 24.5]
+
+# LINKS BETWEEN ROWS
+# Vertical m3 links; a gate bar joins its link through a via1.
+
+set bp1 [barc p top $yp1 3]
+set bp3 [barc p top $yp3 4]
+set bp2 [barc p top $yp2 1.25]
+set bfold [barc n top $yn2 4]
+set brep [barc n top $yn1 10]
+set xrv [lindex $rep 0 3 1]
+foreach {x y} [list $xout $bp2 -$xout $bp2 0 $bp2 -20 $bp1 17 $bp3 12 $bfold $xrv $brep] {
+    via1 $x $y
+}
+spine outp $xout [list [dict get $n2 outp] [dict get $n1 outp] [dict get $p1 outp] [dict get $p3 outp] $bp2 $yt]
+spine outn -$xout [list [dict get $n2 outn] [dict get $n1 outn] [dict get $p1 outn] [dict get $p3 outn] $bp2 $yt]
+spine pr 0 [list [dict get $n2 pr] $bp2]
+spine tail $xia [list [dict get $n2 tail] [dict get $n1 tail] [dict get $n1 tail:top]]
+spine pa -20 [list [dict get $n2 pa] $bp1]
+spine h 17 [list [dict get $n2 h] $bp3 [dict get $p2 h]]
+spine sn 12 [list $bfold [dict get $p2 sn]]
+spine vicm $xrv [list $brep [dict get $p1 vicm]]
+
+# h to the top plates, vdd to the bottom plates
+set xhc [+ $nx1 1.0]
+spine h $xhc [list [dict get $n2 h]]
+rect m3 [- $xhc 0.21] [+ $yc -25.6] [+ $xhc 0.21] [dict get $n2 h]
+via3 $xhc [+ $yc -25.4]
+spine vdd $xvc [list [dict get $p2 vdd]]
+rect m3 [- $xvc 0.2] [dict get $p2 vdd] [+ $xvc 0.2] [+ $yc 24.2]
+via3 $xvc [+ $yc 24.2]
+
+tracks_draw
+
+# PORTS AND PROBED NETS
+lab vdd metal2 [+ -$px 1.0] [dict get $p1 vdd]
+lab vss metal2 [+ $nx0 1.0] [dict get $n2 vss]
+lab gp metal1 0 [barc n top $yn1 10]
+lab gn metal1 0 [barc n bottom $yn1 10]
+lab outp metal3 $xout 10
+lab outn metal3 -$xout 10
+lab ia metal1 $xia [barc n top $yn2 2]
+lab ib metal1 0 [barc n top $yn2 2]
+lab vicm metal3 $xrv 18.2
+lab cm metal2 0 $ycm
+lab h metal3 17 10
+lab tail metal3 $xia 5
+lab sn metal3 12 10
+lab pr metal3 0 10
+lab pa metal3 -20 10
+lab sr metal2 [+ [lindex $rep 0 3 0] 0.6] [dict get $n1 sr]
+
+select top cell
+gds write vga_stage
+quit -noprompt
