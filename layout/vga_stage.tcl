@@ -251,21 +251,21 @@ straps [row $xfold $yn2 $fold_units] $n2
 
 # INPUT PAIR
 # Single fingers in ABBA order (A is xmpp on gp, B is xmpn on gn); A has its
-# gate bar above the row and B below. The drain contacts of A are strapped at
-# the bottom of the row and those of B at the top, so the two outputs never run
-# side by side.
+# gate bar above the row and B below. Metal covers only the end of each stripe
+# that its track crosses: A's drains at the bottom, B's at the top and every
+# source in the middle, so the outputs neither run side by side nor cross
+# another net's metal.
 
 set yn1 6.5
-set alow {viadrn -25 viasrc +25}
-set bhigh {viadrn +25 viasrc -25}
-set pair [list [dummy dp0 n 10 1 vss] [list pp0 n 10 1 1 gp {tail:top outn} top $alow]]
+set alow {viadrn 20 viasrc +15}
+set bhigh {viadrn 20 viasrc -15}
+set pair [list [dummy dp0 n 10 1 vss] [list pp0 n 10 1 1 gp {tail outn} top $alow]]
 for {set i 0} {$i < 12} {incr i} {
     lappend pair [list pn[expr {2 * $i + 1}] n 20 1 2 gn {tail outp tail} bottom $bhigh]
-    lappend pair [list pp[expr {2 * $i + 1}] n 20 1 2 gp {tail:top outn tail:top} top $alow]
+    lappend pair [list pp[expr {2 * $i + 1}] n 20 1 2 gp {tail outn tail} top $alow]
 }
 lappend pair [list pn25 n 10 1 1 gn {tail outp} bottom $bhigh] [dummy dp1 n 10 1 vss bottom]
-set n1 [dict create sr [+ $yn1 0.25] outn [+ $yn1 0.5] tail [+ $yn1 2.4] \
-    tail:top [+ $yn1 7.6] outp [+ $yn1 9.65]]
+set n1 [dict create sr [+ $yn1 0.25] outn [+ $yn1 1.0] tail [+ $yn1 5.0] outp [+ $yn1 9.0]]
 set wpair [row_width $pair]
 set pair_placed [row 0 $yn1 $pair]
 straps $pair_placed $n1
@@ -412,7 +412,7 @@ foreach {x y} [list $xout $bp2 -$xout $bp2 0 $bp2 -20 $bp1 17 $bp3 12 $bfold $xr
 spine outp $xout [list [dict get $n2 outp] [dict get $n1 outp] [dict get $p1 outp] [dict get $p3 outp] $bp2 $yt]
 spine outn -$xout [list [dict get $n2 outn] [dict get $n1 outn] [dict get $p1 outn] [dict get $p3 outn] $bp2 $yt]
 spine pr 0 [list [dict get $n2 pr] $bp2]
-spine tail $xia [list [dict get $n2 tail] [dict get $n1 tail] [dict get $n1 tail:top]]
+spine tail $xia [list [dict get $n2 tail] [dict get $n1 tail]]
 spine pa -20 [list [dict get $n2 pa] $bp1]
 spine h 17 [list [dict get $n2 h] $bp3 [dict get $p2 h]]
 spine sn 12 [list $bfold [dict get $p2 sn]]
