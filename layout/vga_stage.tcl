@@ -215,8 +215,8 @@ proc barc {kind side y w} {
     return [expr {$y - 0.16 - 0.25}]
 }
 
-proc dummy {name kind w l rail {side top}} {
-    return [list $name $kind $w $l 1 $rail [list $rail $rail] $side]
+proc dummy {name kind w l rail {side top} {nf 1}} {
+    return [list $name $kind $w $l $nf $rail [lrepeat [expr {$nf + 1}] $rail] $side]
 }
 
 # NMOS MIRRORS
@@ -328,23 +328,34 @@ set p3 [dict create outp [- $yp3 0.7] vdd [- $yp3 1.4] outn [- $yp3 2.1]]
 straps [row 0 $yp3 $trims] $p3
 
 # LOADS, SENSE COPIES AND REFERENCE
-# One row of identical fingers, every one with its drain on the left.
+# One row of identical units, loads at the ends of the row with their sense
+# copies among them and the reference in the middle.
 
 set yp2 35.9
-set loads [list [dummy dl0 p 1.25 0.7 vdd]]
+set lw 1.25
+set ll 0.7
+set lnf 1
+set loads [list [dummy dl0 p $lw $ll vdd top $lnf]]
 foreach {name gate drain} {
     xmln0 outn outn xmsen outn sn xmln1 outn outn
     xmpr0 pr pr xmph0 pr h xmpr1 pr pr xmph1 pr h xmpr2 pr pr
     xmlp0 outp outp xmsep outp sn xmlp1 outp outp
 } {
-    lappend loads [list $name p 1.25 0.7 1 $gate [list $drain vdd] top]
+    set cols [expr {$lnf == 1 ? [list $drain vdd] : [list vdd $drain vdd]}]
+    lappend loads [list $name p $lw $ll $lnf $gate $cols top]
 }
-lappend loads [dummy dl1 p 1.25 0.7 vdd]
+lappend loads [dummy dl1 p $lw $ll vdd top $lnf]
 set p2 [dict create vdd [- $yp2 0.7] sn [- $yp2 1.4] h [- $yp2 2.1]]
-straps [row 0 $yp2 $loads] $p2
+set load_runs [straps [row 0 $yp2 $loads] $p2]
+
+# The output links rise at the inner ends of the load bars
+foreach r $load_runs {
+    lassign $r gate bar left right
+    if {$gate eq "outp"} {set xout [+ $left 1.0]}
+}
 
 # N-WELL AND ITS RING
-set px [expr {[row_width $sources] / 2 + 1.0}]
+set px [expr {max([row_width $sources], [row_width $loads]) / 2 + 1.0}]
 set py0 18.7
 set py1 38.6
 rect nwell [- -$px 0.4] [- $py0 0.4] [+ $px 0.4] [+ $py1 0.4]
@@ -360,7 +371,6 @@ foreach y [list [dict get $p1 vdd] [dict get $p3 vdd] [dict get $p2 vdd]] {
 # Each resistor has its output end right above its output spine and its cm
 # end away from the signal wiring.
 
-set xout 6.5
 set yres 40.8
 set term 1.645
 box [g [- -$xout 16.51]]um [g $yres]um [g [- -$xout 16.51]]um [g $yres]um
@@ -406,7 +416,9 @@ set bp2 [barc p top $yp2 1.25]
 set bfold [barc n top $yn2 4]
 set brep [barc n top $yn1 10]
 set xrv [lindex $rep 0 3 1]
-foreach {x y} [list $xout $bp2 -$xout $bp2 0 $bp2 -20 $bp1 17 $bp3 12 $bfold $xrv $brep] {
+set xh -16
+set xsn 25
+foreach {x y} [list $xout $bp2 -$xout $bp2 0 $bp2 -20 $bp1 $xh $bp3 $xsn $bfold $xrv $brep] {
     via1 $x $y
 }
 spine outp $xout [list [dict get $n2 outp] [dict get $n1 outp] [dict get $p1 outp] [dict get $p3 outp] $bp2 $yt]
@@ -414,8 +426,8 @@ spine outn -$xout [list [dict get $n2 outn] [dict get $n1 outn] [dict get $p1 ou
 spine pr 0 [list [dict get $n2 pr] $bp2]
 spine tail $xia [list [dict get $n2 tail] [dict get $n1 tail]]
 spine pa -20 [list [dict get $n2 pa] $bp1]
-spine h 17 [list [dict get $n2 h] $bp3 [dict get $p2 h]]
-spine sn 12 [list $bfold [dict get $p2 sn]]
+spine h $xh [list [dict get $n2 h] $bp3 [dict get $p2 h]]
+spine sn $xsn [list $bfold [dict get $p2 sn]]
 spine vicm $xrv [list $brep [dict get $p1 vicm]]
 
 # h to the top plates, vdd to the bottom plates
@@ -440,9 +452,9 @@ lab ia metal1 $xia [barc n top $yn2 2]
 lab ib metal1 0 [barc n top $yn2 2]
 lab vicm metal3 $xrv 18.2
 lab cm metal2 0 $ycm
-lab h metal3 17 10
+lab h metal3 $xh 10
 lab tail metal3 $xia 5
-lab sn metal3 12 10
+lab sn metal3 $xsn 10
 lab pr metal3 0 10
 lab pa metal3 -20 10
 lab sr metal2 [+ [lindex $rep 0 3 0] 0.6] [dict get $n1 sr]
