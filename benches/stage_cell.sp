@@ -4,11 +4,12 @@ vsup vdd 0 {vdd}
 xdut vdd 0 gp gn outp outn ia ib vicm cm vga_stage
 
 * BIAS
-* Kit PMOS mirrors source Ia/8 and Ib/8 into the stage's input diodes.
-iia da 0 13u
+* Kit PMOS mirrors source Ia/8 and Ib/8 into the stage's input diodes, at the values that
+* vga_ctrl gives at the top of the gain sweep (vc = 1.4 V, typical corner).
+iia da 0 15u
 xmad da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmao ia da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iib db 0 0.5u
+iib db 0 1u
 xmbd db db vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbo ib db vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
