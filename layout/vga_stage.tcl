@@ -4,6 +4,8 @@ box 0 0 0 0
 
 # GEOMETRY HELPERS
 
+namespace path ::tcl::mathop
+
 proc g {v} {return [expr {round($v * 200) / 200.0}]}
 
 proc rect {layer x0 y0 x1 y1} {
@@ -28,9 +30,6 @@ proc via3 {x y} {
     rect m4 [- $x 0.165] [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
     rect m3 [- $x 0.21] [- $y 0.16] [+ $x 0.21] [+ $y 0.16]
 }
-
-proc + {a b} {expr {$a + $b}}
-proc - {a b} {expr {$a - $b}}
 
 proc lab {net layer x y} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
@@ -88,6 +87,8 @@ proc row {xc y units} {
     set placed {}
     foreach u $units {
         lassign $u name kind w l nf gate cols side extra
+
+        # Offsets of the generator's stripes and gate pads from the corner placed
         if {$kind eq "n"} {
             set edge 0.145
             set off [expr {$side eq "top" ? 0.13 : 0.44}]
@@ -123,7 +124,6 @@ proc row {xc y units} {
 # track at the height given in tracks (a dict of net and y). A stripe on the
 # gate's own net (a diode or a dummy) runs into the gate bar instead.
 proc straps {placed tracks} {
-    global span
     set runs {}
     foreach p $placed {
         lassign $p name gate cols colx y0 y1 pad0 pad1 side
