@@ -390,22 +390,23 @@ foreach x [list [- -$xout 15.77] [+ $xout 15.77]] {
 rect m2 [- -$xout 15.92] [- $ycm 0.15] [+ $xout 15.92] [+ $ycm 0.15]
 
 # MIM CAPACITOR AT H
-# Four units; the top plates are joined below the array and the bottom plates
-# above it.
+# Four units beside the n-well, above the replica. The top plates are joined
+# below the array and the bottom plates above it; both links come down on one
+# m3 line left of the plates, 1.6 um clear of them for the MiM spacing rules.
 
-set xc [expr {$nx1 + 3.5 + 25.56}]
-set yc 20.0
+set xc [expr {$px + 3.6 + 25.56}]
+set yc 46.5
 box [g $xc]um [g $yc]um [g $xc]um [g $yc]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch w 22.5 l 22.5 nx 2 ny 2
+set xcl [- $xc 27.16]
 foreach {a b} {-24.9 -3.3  0.6 22.3} {
     rect m4 [+ $xc $a] [+ $yc -25.1] [+ $xc $b] [+ $yc -24.5]
 }
-rect m4 [+ $nx1 0.7] [+ $yc -25.7] [+ $xc 22.3] [+ $yc -25.1]
+rect m4 [- $xcl 0.2] [+ $yc -25.7] [+ $xc 22.3] [+ $yc -25.1]
 foreach {a b} {-1.72 -1.2  23.84 24.36} {
     rect m4 [+ $xc $a] [+ $yc 23.3] [+ $xc $b] [+ $yc 23.9]
 }
-set xvc [+ $px 1.5]
-rect m4 [- $xvc 0.2] [+ $yc 23.9] [+ $xc 24.36] [+ $yc 24.5]
+rect m4 [- $xcl 0.2] [+ $yc 23.9] [+ $xc 24.36] [+ $yc 24.5]
 
 # LINKS BETWEEN ROWS
 # Vertical m3 links; a gate bar joins its link through a via1.
@@ -431,13 +432,12 @@ spine sn $xsn [list $bfold [dict get $p2 sn]]
 spine vicm $xrv [list $brep [dict get $p1 vicm]]
 
 # h to the top plates, vdd to the bottom plates
-set xhc [+ $nx1 1.0]
-spine h $xhc [list [dict get $n2 h]]
-rect m3 [- $xhc 0.21] [+ $yc -25.6] [+ $xhc 0.21] [dict get $n2 h]
-via3 $xhc [+ $yc -25.4]
-spine vdd $xvc [list [dict get $p2 vdd]]
-rect m3 [- $xvc 0.2] [dict get $p2 vdd] [+ $xvc 0.2] [+ $yc 24.2]
-via3 $xvc [+ $yc 24.2]
+spine h $xcl [list [dict get $p2 h]]
+rect m3 [- $xcl 0.21] [+ $yc -25.6] [+ $xcl 0.21] [dict get $p2 h]
+via3 $xcl [+ $yc -25.4]
+spine vdd $xcl [list [dict get $p2 vdd]]
+rect m3 [- $xcl 0.2] [dict get $p2 vdd] [+ $xcl 0.2] [+ $yc 24.2]
+via3 $xcl [+ $yc 24.2]
 
 tracks_draw
 
