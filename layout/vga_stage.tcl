@@ -369,14 +369,15 @@ foreach y [list [dict get $p1 vdd] [dict get $p3 vdd] [dict get $p2 vdd]] {
 
 # OUTPUT COMMON MODE READ-OUT
 # Each resistor has its output end right above its output spine and its cm
-# end away from the signal wiring.
+# end away from the signal wiring. Twenty bars of 27.04 um extract as 539.1 um,
+# the nearest that the generator's grid gives to the schematic's 540 um.
 
 set yres 40.8
 set term 1.645
 box [g [- -$xout 16.51]]um [g $yres]um [g [- -$xout 16.51]]um [g $yres]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcn w 0.35 l 27 nx 20 snake 1 guard 1
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcn w 0.35 l 27.04 nx 20 snake 1 guard 1
 box [g [- $xout 0.74]]um [g $yres]um [g [- $xout 0.74]]um [g $yres]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcp w 0.35 l 27 nx 20 snake 1 guard 1
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcp w 0.35 l 27.04 nx 20 snake 1 guard 1
 set yt [+ $yres $term]
 set ycm 39.8
 foreach x [list -$xout $xout [- -$xout 15.77] [+ $xout 15.77]] {
