@@ -328,23 +328,26 @@ set p3 [dict create outp [- $yp3 0.7] vdd [- $yp3 1.4] outn [- $yp3 2.1]]
 straps [row 0 $yp3 $trims] $p3
 
 # LOADS, SENSE COPIES AND REFERENCE
-# One row of identical units, loads at the ends of the row with their sense
-# copies among them and the reference in the middle.
+# One row of identical fingers, outn's load and sense copy on the left, the
+# reference in the middle and outp's on the right. Each entry below is one
+# device piece: name, gate, drain and fingers.
 
 set yp2 35.9
 set lw 1.25
 set ll 0.7
-set lnf 1
-set loads [list [dummy dl0 p $lw $ll vdd top $lnf]]
-foreach {name gate drain} {
-    xmln0 outn outn xmsen outn sn xmln1 outn outn
-    xmpr0 pr pr xmph0 pr h xmpr1 pr pr xmph1 pr h xmpr2 pr pr
-    xmlp0 outp outp xmsep outp sn xmlp1 outp outp
+set loads [list [dummy dl0 p $lw $ll vdd]]
+foreach {name gate drain nf} {
+    xmln0 outn outn 1 xmsen outn sn 1 xmln1 outn outn 1
+    xmpr0 pr pr 1 xmph0 pr h 1 xmpr1 pr pr 1 xmph1 pr h 1 xmpr2 pr pr 1
+    xmlp0 outp outp 1 xmsep outp sn 1 xmlp1 outp outp 1
 } {
-    set cols [expr {$lnf == 1 ? [list $drain vdd] : [list vdd $drain vdd]}]
-    lappend loads [list $name p $lw $ll $lnf $gate $cols top]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend cols [expr {$k % 2 ? "vdd" : $drain}]
+    }
+    lappend loads [list $name p [* $lw $nf] $ll $nf $gate $cols top]
 }
-lappend loads [dummy dl1 p $lw $ll vdd top $lnf]
+lappend loads [dummy dl1 p $lw $ll vdd]
 set p2 [dict create vdd [- $yp2 0.7] sn [- $yp2 1.4] h [- $yp2 2.1]]
 set load_runs [straps [row 0 $yp2 $loads] $p2]
 
