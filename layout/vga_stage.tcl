@@ -253,11 +253,12 @@ straps [row 0 $yn3 $ib_units] $n3
 straps [row $xfold $yn3 $fold_units] $n3
 
 # INPUT PAIR
-# Single fingers in ABBA order (A is xmpp on gp, B is xmpn on gn); A has its
-# gate bar above the row and B below. Metal covers only the end of each stripe
+# Fingers in ABBA order (A is xmpp on gp, B is xmpn on gn), drawn as two-finger
+# units that share a drain, with one single finger at each end. A has its gate
+# bar above the row and B below. Metal1 covers only the part of each stripe
 # that its track crosses: A's drains at the bottom, B's at the top and every
 # source in the middle, so the outputs neither run side by side nor cross
-# another net's metal.
+# another net's metal1.
 
 set yn1 13.0
 set alow {viadrn 20 viasrc +15}
