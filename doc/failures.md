@@ -69,6 +69,22 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 
 **The centre of the law was a trade between two rows at ff, 1.98 V, 70 C.** u is 0.23 V there against 0.14 V at ss, 1.62 V, 0 C, so the law spans 1.4 V of vc at the fast hot corner, more than the control range. With the centre at Vmid (no shift) the linear span there fell to 38.7 dB. With three stacked units (centre 0.13 V above Vmid) it was 44.8 dB, but vc = 1.4 V reached only x = 0.8 and the input noise at maximum gain rose to 12.05 nV/rtHz. Fix: five stacked units, centre 75 mV above Vmid, which gives 42.6 dB and 11.69 nV/rtHz there. Both margins are thin, and the u spread that causes them waits for the PTAT-cancelled bias.
 
+## Layout
+
+**Every device came out empty in the first vga_ctrl drawing.** A helper procedure in the script named `snap` replaced Magic's own `snap` command, which the kit generators call. Fix: the script's procedures have names of their own.
+
+**Via overlap errors at every strap.** Magic's directional overlap rule does not count the metal1 inside the generated cells. Fix: the script paints a metal1 pad around each via it places.
+
+**The control-stage resistors extracted as res_generic_po.** The GDS was written after `drc style drc(full)`, whose CIF output style dropped the rpm implant. Fix: the GDS is written before the full DRC runs.
+
+**MIM capacitors over 30 um could not be one device.** The generator clamps w and l to 30 um without a message, so the 45 by 45 um limit capacitors came out small, and an array from the generator is centred on the box and joined only within a column. Fix: 3 by 3 arrays of 15 um units placed by the script and tapped on every column, merged by area in LVS.
+
+**Fingers came out nf times too wide in the first vga_stage drawing.** The generator's w is per finger, so rows overlapped and every port shorted to the substrate. Fix: the script passes w/nf.
+
+**The drawn control amplifier lost 15 deg of phase margin.** The first drawing took the margin at tt from 68.9 to 53.6 deg (schematic of that time, ctrlamp bench on the extracted cell). Removing the extracted capacitors net by net showed that the mirror, first, sum and tail nodes carried most of it. Regrouping the amplifier, quiet tracks between its high-impedance nets and a 0.7 um track pitch gave back 3.5 deg, and the lead capacitor across the feedback resistor brought the margin to 65 deg at tt and 61.8 deg worst (ff 1.98 V 0 C), extracted. The input pair, drawn as separate fingers, still has twice the schematic's drain area.
+
+**Each stage-1 output carries about 54 fF of wiring, against a 10 fF target.** Three layouts were extracted: 70 fF per output with a strap along every pair stripe, 51 fF with each stripe strapped only where its track crosses and the outputs kept apart, and 54.5 fF after the merged load row grew. Extracting the pair row alone gives 24.7 fF per output, from its own drain stripes against its gate and the tail, so no routing takes the wiring under about 25 fF. Contacts on 30 % of the pair stripes would bring the pair row to 18.8 fF, at a source and drain resistance that a capacitance-only extraction does not show, so it was not done. The rows that the target guards hold extracted: HD3 -43.4 dBc and bandwidth 6.28 MHz at their worst corners. The target stays open in the pending list.
+
 ## Bias and test access
 
 **Start-up latch at ss, 1.62 V, 0 C.** The start-up device tied the PMOS gate to the NMOS gate, and the loop sat at 0.56 uA with start-up still on, because Vsg + Vgs at I0 exceeds 1.62 V. Fix: the start-up device pulls the PMOS gate to vss, and the sense device was enlarged.
