@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added S1 and S2. The table keeps each finding, its severity, what was done, and the run that covers it now. Figures come from ``signoff run signoff/vga.toml`` on the schematic unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added S1 and S2, and a review of the first transistor-level cut added R17 to R24. The revised control stage was then reviewed again before it was drawn (T1 to T5, below). The table keeps each finding, its severity, what was done, and the run that covers it now. Figures come from ``signoff run signoff/vga.toml`` with ``vga_ctrl`` and ``vga_stage`` extracted from their layouts and the other cells as schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Bandwidth at maximum gain near 4.9 MHz, extracted, at ss 70 C.
      - Serious
      - I0 = 8 uA; stage 2 is its own cell with a 50/0.5 pair to unload the stage-1 output.
-     - ``bandwidth`` row, 6.7 MHz worst on the schematic; extracted not yet built.
+     - ``bandwidth`` row, 6.28 MHz worst (ss 1.62 V 70 C) with both drawn blocks extracted.
    * - R6
      - A gain reset starved the stage-2 tail for several microseconds.
      - Serious
@@ -86,12 +86,52 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The MIM plate orientation saves little.
      - Minor
      - Bottom-plate capacitance is counted as a marked estimate in each coupling cell.
-     - ``response`` bench; extracted not yet built.
+     - ``response`` bench with ``vga_stage`` extracted, 6.28 MHz worst.
    * - R16
      - The input coupling's noise line implied an unbudgeted area.
      - Minor
      - 10 pF and 1.2 Mohm per side, R C^2 = 1.2e-16 at typical and above 1e-16 with low resistors.
      - ``noise`` row, 10.9 nV/rtHz worst.
+   * - R17
+     - The gain control was too steep (147 to 224 dB/V) and its window moved with the corner, so only 0.21 V of vc was linear at all five corners.
+     - Serious
+     - vc reaches the control pair through a resistor string, scaled by 0.36 about a centre 60 mV above Vmid that a small sink at the tap sets. The inverting amplifier holds the summing node at Vmid, so the two gates stay symmetric about Vmid exactly. k rose from 2.5 to 3, which widens the window at the slow cold corner. The u spread over temperature (0.14 to 0.23 V) remains and waits for the PTAT-cancelled bias.
+     - ``gain_window`` row, 0.65 V worst (ss 1.62 V 0 C) and 0.89 V at ff 1.98 V 70 C; slopes 50 to 76 dB/V. Stretch row ``gain_drift`` 2.97 to 3.35 dB (6.5 dB before), still over its 3 dB.
+   * - R18
+     - HD3 failed under mismatch at ss 1.62 V 0 C: 4 of 8 samples missed -40 dBc, with the load share resting on single 1.25 um fingers.
+     - Serious
+     - The loads, sense copies and reference of each stage are built from one unit finger (1.25/1.05 in stage 1, 1.25/0.6 in stage 2), the input mirrors, tail and sinks from a 2/2 unit, and the stage-2 share re-centred (7/32 of Ib). A scratch bench that read device currents in 30 samples at ss 1.62 V 0 C gave a share sigma of 7.0 % in stage 1 and 5.4 % in stage 2, before the last share change, not the 2 % aimed for. The rest of the spread follows the control stage's Ia/Ib at fixed vc. The -46 dBc design target holds at tt and ss 1.62 V 70 C (-47.3 and -48.4 dBc), not at ss 1.62 V 0 C, ff 1.98 V 0 C and ff 1.98 V 70 C (-43.4, -44.0 and -44.7 dBc).
+     - ``hd3_mismatch`` row, 30 of 30 samples at ss 1.62 V 0 C (schematic of the final sizes, worst -40.1 dBc, and in the extracted run). ``hd3`` row -43.4 dBc worst, extracted.
+   * - R19
+     - Wiring capacitance on the stage outputs moves HD3 across its limit (+20 fF gave -39.8 dBc).
+     - Serious
+     - The layout keeps the output tracks short and apart, and the read-out resistors sit at the far end of the output spines. The 10 fF target is missed: each output carries about 54 fF, half of it from the pair's own drain stripes.
+     - ``hd3`` row extracted, -43.4 dBc worst. The wiring target stays in the pending list with its three layouts.
+   * - R20
+     - The loop benches found devices by schematic name, which an extracted netlist does not keep.
+     - Serious
+     - Each loop is broken at the gates on a labelled net, found by connection (H for the CMFB, the summing node for the control amplifier, the control gates for the limits), and every probed net is labelled in the layout. M1's margin and the amplifier tail's margin are read from node voltages.
+     - ``cmfb``, ``ctrlamp`` and ``ctrl_block`` rows at every corner on the extracted cells.
+   * - R21
+     - The control amplifier's tail was in triode at every corner (59 to 105 mV against a vdsat of 106 to 164 mV).
+     - Serious
+     - A 64/1 input pair in weak inversion and every I0 unit at 4/4, which lowers the tail's vdsat to about 80 mV.
+     - ``ctrl_amp_tail_headroom`` row, 78 mV worst, extracted. The row takes vdsat as the overdrive estimated from Vmid and u, so it errs low.
+   * - R22
+     - The stage-2 tail had 46 mV of saturation margin at ss 1.62 V 0 C, vc = 0.3 V, with its vicm replica tail in triode.
+     - Minor
+     - The stage-2 replica tail is 1/5, and the stage mirrors sit on a 2/2 unit.
+     - ``stage2_tail_headroom`` row, 78 mV worst.
+   * - R23
+     - The test routes were NMOS switches, not the transmission gates that the specification names.
+     - Minor
+     - Each route has its PMOS half on the complementary enable.
+     - ``test_route_drop`` row, 26.8 mV worst at 22 uA.
+   * - R24
+     - Gain-reset recovery took 7.7 us at ss 1.62 V 0 C against a 5 us target.
+     - Minor
+     - The stage-2 vicm replica tail at 1/5 brought it to 4.7 us with the earlier control stage. With the scaled control stage the control amplifier no longer rails at vc = 0.3 V.
+     - ``tgc`` bench, ``recovery_us`` 0.7 to 1.2 us over the corners, extracted. The bench resolves one tone period (0.5 us).
    * - S1
      - u and the mirror diodes sized at ss 1.62 V 0 C with high resistors; with low resistors I0 rises and M1 could lose saturation.
      - Serious
@@ -102,6 +142,48 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Serious
      - Bit 3 is shifted in first, with an example sequence in the test-mode note.
      - Not yet built (controller and its bench).
+
+Review of the revised control stage
+-----------------------------------
+
+The scaled control stage was reviewed before it was drawn, by a reviewer who had no part in it and had only the specification and the revised netlist with its intent. The reviewer measured loop gains by double injection at the break, which keeps the loading of both sides, and checked the method on a linear two-pole loop and against small-step transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The control amplifier's real phase margin was 37 to 47 deg over the corners (34 deg at ff 1.98 V 0 C, vc = vdd), because the input pair's gate put a pole near 3.5 MHz on the 170 kohm summing node, at the crossover.
+     - Serious
+     - A 0.4 pF lead capacitor across the feedback resistor (sum to vc_inv).
+     - ``ctrl_amp_phase_margin`` row at vc = 0, 0.3 V, the centre, 1.4 V and vdd: 61.8 deg worst (ff 1.98 V 0 C), extracted.
+   * - T2
+     - The ctrlamp bench reported 67 to 75 deg where the loop had 34 to 47 deg. Moving a gate onto the injected port took its capacitance off the returned node.
+     - Serious
+     - The loop benches break each loop by double injection (a series voltage source and a shunt current source at the break), so the gate capacitance still loads the returned signal. The CMFB bench uses the same method.
+     - ``vgameas.loop`` tests: a loaded two-pole loop, where voltage injection alone reads the unloaded gain. ``ctrlamp`` and ``cmfb`` rows.
+   * - T3
+     - The M1 limit loop had 43 to 47 deg at ff and ss 1.98 V 0 C, vc = vdd, and rang with a damping ratio near 0.38.
+     - Minor
+     - 4 pF on each limit node.
+     - ``ctrlamp`` bench ``limit_pm_deg``, 53.1 deg worst (ff 1.98 V 0 C), extracted.
+   * - T4
+     - vga_ctrl carried no wire-load estimates, and 20 fF on eleven nodes cost the amplifier 2.5 to 3.5 deg.
+     - Minor
+     - The cell is now drawn, and the benches simulate its extracted wiring, so no estimate is added.
+     - ``ctrlamp`` row on the extracted cell.
+   * - T5
+     - The comment on the tap sink said I0/28 where 3 stacked units gave I0/25.6, and the crossover comment said 2.5 MHz where it was 3 to 5 MHz.
+     - Minor
+     - Comments corrected for the final sizes (five stacked units).
+     - Read of the netlist.
+
+Headroom, the branch limits (1.39 to 1.47 times the x = 1 current, under 0.001 dB of bend inside x = +-1), start-up from the rails and the offset budget held in the review. The reviewer did not check noise, HD3, layout, mismatch of the loop margins, or the test folds. In one initial-condition transient the bench ammeter on I0 read 5.0 to 5.5 uA while the nodes matched the 6.18 uA operating point; this was not looked into further.
 
 Crossings
 ---------

@@ -2,41 +2,69 @@
 
 A variable gain amplifier IP for the time-gain compensation stage of a wearable ultrasound receiver. Its gain in dB is a straight line in one control voltage `vc`, over more than 40 dB, between a 200 ohm differential LNA and a 2 pF ADC sampling load per side, on 1.62 to 1.98 V from 0 to 70 C. A square-law control stage turns `vc` into two currents Ia and Ib whose ratio approximates an exponential (the law of *A 95-dB Linear Low-Power Variable Gain Amplifier*, Duong et al., section II). Two fully differential gain stages, each an NMOS pair on Ia with diode-connected PMOS loads on Ib, follow it, and NMOS source followers drive the ADC. The stages couple through MIM capacitors, and each has its own current-mode common-mode loop. A test pin can carry the internal currents and common-mode levels.
 
-This is the first transistor-level cut. Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, simulated as a schematic with junction areas and estimated wire loads. Nothing is drawn yet.
+The control voltage reaches the square-law pair scaled by 0.36 about a centre near 0.77 V, through a resistor string around an inverting amplifier that holds the two control gates symmetric about Vmid, so the fitted 40 dB window spans 0.65 to 0.89 V of `vc` over the corners, at 50 to 76 dB/V. The k of the law is a mirror ratio of 3.
+
+Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The control stage `vga_ctrl` and the first gain stage `vga_stage` are drawn by short Magic Tcl scripts from the kit's device generators (`layout/`), pass DRC and LVS in their own configurations, and every bench of the whole amplifier simulates them extracted (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads.
 
 ```
           vga_couple_in     vga_stage        vga_couple     vga_stage2      vga_couple    vga_buffer
- inp/inn ──┤C├─┬──────[ gm(Ia) / gd(Ib/12) ]──┤C├─┬──[ gm(Ia) / gd(Ib/4) ]──┤C├─┬──[ NMOS SF ]── outp/outn
-   10 pF       R to vicm1   CMFB, replica       R to vicm2  CMFB, replica     R to vb        2 pF each
+ inp/inn ──┤C├─┬──────[ gm(Ia) / gd(Ib/12) ]──┤C├─┬──[ gm(Ia) / gd(7Ib/32) ]──┤C├─┬──[ NMOS SF ]── outp/outn
+   10 pF       R to vicm1   CMFB, replica       R to vicm2  CMFB, replica       R to vb        2 pF each
                   │            ▲  ▲                           ▲  ▲
  t_short ─── vga_test          │  └─────────── Ib/8 ──────────┘  │
  t_ia ... ─┘   └── atest       └────────────── Ia/8 ─────────────┘
-                        vga_ctrl (M1/M2 square-law pair, inverting amplifier, Vmid replica, limits) ◄── vc
+               (transmission gates)
+                        vga_ctrl (M1/M2 square-law pair, 0.36 input scale, inverting amplifier, Vmid replica, limits) ◄── vc
                         vga_bias (beta multiplier, start-up) ──► I0 = 8 uA
 ```
 
 ## Results
 
-Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C). Every figure is from the schematic, in the CI run of `signoff run signoff/vga.toml`; none is extracted or from a model yet.
+Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from the run of `signoff run signoff/vga.toml` that CI makes. In every row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics. No figure is from a model yet.
 
-| Row | Specification | Worst | Where | From | Status |
-|---|---|---|---|---|---|
-| Gain span at 2 MHz | at least 45 dB | 62.3 dB | ff 1.98 V 70 C | schematic | met |
-| Span within 1.5 dB of a line | at least 40 dB | 44.4 dB | ff 1.98 V 0 C | schematic | met |
-| Bandwidth at maximum gain | at least 5 MHz | 6.7 MHz | ss 1.62 V 0 C | schematic | met |
-| High-pass corner | at most 200 kHz | 125 kHz | ff 1.98 V 0 C | schematic | met |
-| Input noise, 1 MHz, maximum gain | at most 12 nV/rtHz | 10.9 nV/rtHz | ss 1.62 V 70 C | schematic | met |
-| HD3, 200 mVpp out, 2 MHz, 20 dB | at most -40 dBc | -41.3 dBc | ss 1.62 V 0 C | schematic | met |
-| Supply current, any `vc` | at most 1.1 mA (tt) | 0.49 mA | tt | schematic | met |
-| Mismatch, 30 samples, ss 0 and 70 C | 29 of 30 | 30 of 30 | both | schematic | met |
-| Time-gain ramp envelope span | at least 40 dB | 62.2 dB | ff 1.98 V 70 C | schematic | met |
-| CMFB phase margin, stage 1 and 2 | at least 45 deg | 56.6 deg | ss 1.62 V 0 C | schematic | met |
-| Control amplifier phase margin | at least 45 deg | 85.6 deg | ff 1.98 V 0 C | schematic | met |
-| Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | schematic | met |
-| Gain drift 0 to 70 C (stretch) | at most 3 dB | 6.5 dB | ss 1.62 V | schematic | missed |
-| Model agreement, controller rows | | | | | not built |
+| Row | Specification | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain span at 2 MHz | at least 45 dB | 48.2 dB | ff 1.98 V 70 C | met |
+| Span within 1.5 dB of a line | at least 40 dB | 42.5 dB | ff 1.98 V 70 C | met |
+| Bandwidth at maximum gain | at least 5 MHz | 6.28 MHz | ss 1.62 V 70 C | met |
+| High-pass corner | at most 200 kHz | 125 kHz | ff 1.98 V 0 C | met |
+| Input noise, 1 MHz, maximum gain | at most 12 nV/rtHz | 11.4 nV/rtHz | ss 1.62 V 70 C | met |
+| HD3, 200 mVpp out, 2 MHz, 20 dB | at most -40 dBc | -43.4 dBc | ss 1.62 V 0 C | met |
+| Supply current, any `vc` | at most 1.1 mA (tt) | 0.52 mA | tt | met |
+| Mismatch, 30 samples, ss 0 and 70 C | 29 of 30 | 30 of 30 | both | met |
+| Time-gain ramp envelope span | at least 40 dB | 46.7 dB | ff 1.98 V 70 C | met |
+| CMFB phase margin, stage 1 and 2 | at least 45 deg | 54.1 deg | ss 1.62 V 0 C | met |
+| Control amplifier phase margin | at least 45 deg | 61.8 deg | ff 1.98 V 0 C | met |
+| Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | met |
+| Gain drift 0 to 70 C (stretch) | at most 3 dB | 3.35 dB | ss 1.62 V | missed |
+| Model agreement, controller rows | | | | not built |
 
-At maximum gain the output reaches -40 dBc HD3 at 100 to 135 mVpp differential, so time-gain ramps keep the echo below that level there. The open rows, with their reasons, are listed in `signoff/pending`, which CI prints.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Width of the fitted window in `vc` | at least 0.6 V | 0.65 V | ss 1.62 V 0 C |
+| HD3 under mismatch, 30 samples | 29 of 30 at -40 dBc | 30 of 30 | ss 1.62 V 0 C |
+| M1 saturation margin at x = 1 | at least 50 mV | 261 mV | ss 1.62 V 0 C |
+| Control amplifier tail margin | at least 50 mV | 78 mV | ff 1.98 V 0 C |
+| Stage-2 tail margin | at least 50 mV | 78 mV | ss 1.62 V 0 C |
+| Ia/4 test route drop at 22 uA | at most 100 mV | 26.8 mV | ss 1.62 V 70 C |
+| Undriven `trst_n` during power-up | at most 0.5 V | 0.45 V | ff 1.98 V 70 C |
+
+At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset the output settles within 1 dB in 0.7 to 1.2 us. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target.
+
+## Layout
+
+| Cell | Size | DRC, LVS | Own row |
+|---|---|---|---|
+| `vga_ctrl` | 140 x 131 um | clean, 50 devices match | Ia/Ib span of the cell alone, 39.8 dB worst (at least 30) |
+| `vga_stage` | 138 x 81 um | clean, 28 devices match | stage gain at the maximum-gain currents, 31.8 dB worst (at least 26) |
+
+M1, M2 and the Vmid replica are one common-centroid row with end dummies, the scaling resistors are interdigitated bars, and the mirror copies are interleaved with their diodes. The stage pair is ABBA with end dummies, and the loads, CMFB sense copies and reference are one row of identical fingers. Every net that a bench probes is labelled.
+
+![vga_ctrl layout](doc/vga_ctrl_layout.png)
+
+![vga_stage layout](doc/vga_stage_layout.png)
 
 ## Set-up and use
 
@@ -47,7 +75,7 @@ make gain     # the main job: the gain curve against vc at tt, with its line fit
 make test     # the measurement package's tests
 ```
 
-`bash .ci/run` does what CI does: the tests, then `signoff run signoff/vga.toml` over all corners and mismatch samples. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
+`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic and the sky130A kit under `$PDK_ROOT`, as the machine provides them. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
 
 ## Layout of the repository
 
@@ -56,9 +84,10 @@ make test     # the measurement package's tests
 | `circuits/` | one subcircuit per leaf block, and the top level `vga.spice` |
 | `benches/` | ngspice decks, one per bench, around `fixture.sp` (the amplifier between its LNA and ADC) |
 | `vgameas/` | measurement code: line fit, HD3 from an FFT, tone envelope, loop gain, and the `cmfb` and `ctrlamp` benches |
-| `signoff/` | `vga.toml` (cells, benches, faults), the locked limits, and `pending` |
+| `layout/` | one Magic Tcl script per drawn block, and `png.py` for the pictures |
+| `signoff/` | `vga.toml` (cells, benches, faults), `vga_ctrl.toml` and `vga_stage.toml` for the drawn blocks, the locked limits, and `pending` |
 | `tests/` | pytest tests; `cases/` holds their inputs, `faults/` the planted faults |
 | `doc/` | design review, design failures, the test-mode interface |
 | `crossings/` | configuration for the crossing runs |
 
-The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C.
+The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone.

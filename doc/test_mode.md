@@ -1,6 +1,6 @@
 # Test mode
 
-The amplifier has one analog test pin, `atest`, and a production test mode set by a 4-bit code. The analog side (`vga_test`) is built: NMOS switches route a current copy or a common-mode voltage to `atest`, and two NMOS switches in an isolated p-well short the stage-1 gates to `vicm1`. The enables are top-level ports for now. The serial controller `vga_testctl` that will drive them is not written yet, and this note is its interface.
+The amplifier has one analog test pin, `atest`, and a production test mode set by a 4-bit code. The analog side (`vga_test`) is built: transmission gates route a current copy or a common-mode voltage to `atest`, and two NMOS switches in an isolated p-well short the stage-1 gates to `vicm1`. A current is read with `atest` held at 0.4 V, where the NMOS half of the gate carries it. The enables are top-level ports for now. The serial controller `vga_testctl` that will drive them is not written yet, and this note is its interface.
 
 ## Code
 
