@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vgameas.loop import break_net, gates_on, middlebrook, open_loop, phase_margin
+from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
 
 CASES = Path(__file__).parent / "cases"
 
@@ -144,44 +144,36 @@ def test_gates_on_ignores_drain_and_resistor():
         gates_on(text, "nothere", "sum")
 
 
-def test_open_loop_moves_gate_only():
+def test_break_net_moves_gate_only():
     text = (CASES / "loop_amp.spice").read_text()
-    opened = open_loop(text, "amp", "sum", ["xn1"])
-    assert opened.startswith(text)
-    added = opened[len(text):]
+    broken = break_net(text, "amp", "sum", ["xn1"])
+    assert broken.startswith(text)
+    added = broken[len(text):]
     lines = [line for line in added.splitlines() if line.strip()]
-    assert lines[0] == ".subckt amp_open vdd vss inp out sum_open"
-    assert lines[-1] == ".ends amp_open"
+    assert lines[0] == ".subckt amp_break vdd vss inp out"
+    assert lines[-1] == ".ends amp_break"
     device = next(line for line in lines if line.lower().startswith("xn1"))
-    assert device.split()[1:5] == ["mirror", "sum_open", "tail", "vss"]
+    assert device.split()[1:5] == ["mirror", "sum_x", "tail", "vss"]
     assert "ad=1.16" in device and "; inverting input" in device
     assert "xr1 inp sum vss" in added and "xr2 sum out vss" in added
     assert "Cw sum vss 5f" in added
     assert "xn2 first ref tail vss" in added
-    assert "_close" not in added
+    assert lines[-3:-1] == ["vbreak sum_x sum dc 0 ac 0", "ibreak 0 sum dc 0 ac 0"]
 
 
-def test_open_loop_closed_at_dc():
+def test_break_net_at_a_port_keeps_the_ports():
     text = (CASES / "loop_amp.spice").read_text()
-    lines = open_loop(text, "amp", "sum", ["xn1"], close=1e9)[len(text):].splitlines()
-    assert lines[-2] == "lsum_close sum sum_open 1e+09"
-    assert lines[-1] == ".ends amp_open"
-    with pytest.raises(ValueError, match="positive"):
-        open_loop(text, "amp", "sum", ["xn1"], close=0)
+    added = break_net(text, "amp", "out", ["xr2"])[len(text):]
+    assert added.splitlines()[0] == ".subckt amp_break vdd vss inp out"
+    assert "xr2 sum out_x vss" in added
+    assert "vbreak out_x out dc 0 ac 0" in added
 
 
-def test_open_loop_at_a_port_adds_one_port():
+def test_break_net_two_instances_and_two_node_device():
     text = (CASES / "loop_amp.spice").read_text()
-    added = open_loop(text, "amp", "out", ["xr2"])[len(text):]
-    assert added.splitlines()[0] == ".subckt amp_open vdd vss inp out out_open"
-    assert "xr2 sum out_open vss" in added
-
-
-def test_open_loop_two_instances_and_two_node_device():
-    text = (CASES / "loop_amp.spice").read_text()
-    added = open_loop(text, "AMP", "sum", ["xr2", "Cw"])[len(text):]
-    assert "xr2 sum_open out vss" in added
-    assert "Cw sum_open vss 5f" in added
+    added = break_net(text, "AMP", "sum", ["xr2", "Cw"])[len(text):]
+    assert "xr2 sum_x out vss" in added
+    assert "Cw sum_x vss 5f" in added
     assert "xr1 inp sum vss" in added
 
 
@@ -195,16 +187,16 @@ def test_open_loop_two_instances_and_two_node_device():
         ("amp", "sum", [], "no instance"),
     ],
 )
-def test_open_loop_bad_request_fails(subckt, net, instances, message):
+def test_break_net_bad_request_fails(subckt, net, instances, message):
     text = (CASES / "loop_amp.spice").read_text()
     with pytest.raises(ValueError, match=message):
-        open_loop(text, subckt, net, instances)
+        break_net(text, subckt, net, instances)
 
 
-def test_open_loop_unterminated_subckt_fails():
+def test_break_net_unterminated_subckt_fails():
     text = ".subckt amp a b\nr1 a b 1k\n"
     with pytest.raises(ValueError, match="not found"):
-        open_loop(text, "amp", "a", ["r1"])
+        break_net(text, "amp", "a", ["r1"])
 
 
 # DOUBLE INJECTION
@@ -246,19 +238,3 @@ def test_middlebrook_bad_input_fails():
         middlebrook([1, 2], [1], [1, 2])
     with pytest.raises(ValueError, match="zero"):
         middlebrook([0.0, 1.0], [1.0, 1.0], [1.0, 1.0])
-
-
-def test_break_net_inserts_sources_in_the_copy():
-    text = (CASES / "loop_amp.spice").read_text()
-    broken = break_net(text, "amp", "sum", ["xn1"])
-    added = broken[len(text):].splitlines()
-    assert added[0] == ".subckt amp_break vdd vss inp out"
-    device = next(line for line in added if line.lower().startswith("xn1"))
-    assert device.split()[1:5] == ["mirror", "sum_x", "tail", "vss"]
-    assert "vbreak sum_x sum dc 0 ac 0" in added
-    assert "ibreak 0 sum dc 0 ac 0" in added
-    assert added[-1] == ".ends amp_break"
-    with pytest.raises(ValueError, match="not found"):
-        break_net(text, "amp", "sum", ["xn9"])
-    with pytest.raises(ValueError, match="does not connect"):
-        break_net(text, "amp", "sum", ["xn2"])

@@ -37,7 +37,7 @@ def _node_span(tokens):
             raise ValueError(f"instance {tokens[0]} has no nodes")
         return 1, end - 1
     if kind not in NODE_COUNTS:
-        raise ValueError(f"instance {tokens[0]} is of a kind that open_loop does not parse")
+        raise ValueError(f"instance {tokens[0]} is of a kind that the loop tools do not parse")
     count = NODE_COUNTS[kind]
     if len(tokens) < 1 + count:
         raise ValueError(f"instance {tokens[0]} has too few nodes")
@@ -83,62 +83,6 @@ def gates_on(netlist_text, subckt, net):
     if not found:
         raise ValueError(f"no MOS gate on net {net} in {subckt}")
     return found
-
-
-def open_loop(netlist_text, subckt, net, instances, close=None):
-    """Return the netlist with a copy of subckt, named subckt_open, in which the
-    listed instances connect to a new port net_open in place of net.
-
-    With close given (an inductance in henries), an inductor inside the copy joins
-    net and net_open again, so the loop stays closed at DC and opens for AC.
-    """
-    if not instances:
-        raise ValueError("no instance given to open the loop at")
-    lines = _logical_lines(netlist_text)
-    start, end = _subckt_lines(lines, subckt)
-
-    header = lines[start].split()
-    ports = [token for token in header[2:] if "=" not in token and token.lower() != "params:"]
-    is_port = net.lower() in (port.lower() for port in ports)
-    if not is_port and not any(
-        net.lower() in (token.lower() for token in _split_comment(line)[0].split())
-        for line in lines[start + 1:end]
-        if not line.lstrip().startswith("*")
-    ):
-        raise ValueError(f"net {net} does not occur in {subckt}")
-    new_port = f"{net}_open"
-    if new_port.lower() in (token.lower() for line in lines[start:end] for token in line.split()):
-        raise ValueError(f"net {new_port} already exists in {subckt}")
-    parameters = header[2 + len(ports):]
-    copy = [" ".join([".subckt", f"{subckt}_open"] + ports + [new_port] + parameters)]
-
-    wanted = {name.lower() for name in instances}
-    moved = set()
-    for line in lines[start + 1:end]:
-        body, comment = _split_comment(line)
-        body = re.sub(r"\s*=\s*", "=", body)
-        tokens = body.split()
-        if tokens and tokens[0].lower() in wanted:
-            first, last = _node_span(tokens)
-            hits = [i for i in range(first, last) if tokens[i].lower() == net.lower()]
-            if not hits:
-                raise ValueError(f"instance {tokens[0]} does not connect to {net}")
-            for i in hits:
-                tokens[i] = new_port
-            moved.add(tokens[0].lower())
-            line = " ".join(tokens) + (" " + comment if comment else "")
-        copy.append(line)
-    if close is not None:
-        if not close > 0:
-            raise ValueError("closing inductance must be positive")
-        copy.append(f"l{net}_close {net} {new_port} {close:g}")
-    copy.append(f".ends {subckt}_open")
-
-    missing = wanted - moved
-    if missing:
-        raise ValueError(f"instances not found in {subckt}: {', '.join(sorted(missing))}")
-    text = netlist_text if netlist_text.endswith("\n") else netlist_text + "\n"
-    return text + "\n".join(copy) + "\n"
 
 
 def phase_margin(freq, gain):
@@ -202,10 +146,17 @@ def break_net(netlist_text, subckt, net, instances):
         raise ValueError("no instance given to break the loop at")
     lines = _logical_lines(netlist_text)
     start, end = _subckt_lines(lines, subckt)
+    body_lines = [line for line in lines[start + 1:end] if not line.lstrip().startswith("*")]
     header = lines[start].split()
+    ports = [token for token in header[2:] if "=" not in token and token.lower() != "params:"]
+    if net.lower() not in (port.lower() for port in ports) and not any(
+        net.lower() in (token.lower() for token in _split_comment(line)[0].split()) for line in body_lines
+    ):
+        raise ValueError(f"net {net} does not occur in {subckt}")
     inner = f"{net}_x"
     if inner.lower() in (token.lower() for line in lines[start:end] for token in line.split()):
         raise ValueError(f"net {inner} already exists in {subckt}")
+
     copy = [" ".join([".subckt", f"{subckt}_break"] + header[2:])]
     wanted = {name.lower() for name in instances}
     moved = set()
