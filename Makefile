@@ -48,7 +48,7 @@ plots:
 CROSSINGS := x_ss_lowrc_1v62_0c x_ff_highrc_1v98_70c x_ff_1v62_70c x_ss_highrc_1v98_0c
 crossings: venv
 	for corner in $(CROSSINGS); do \
-	  for bench in gain hd3 response cmfb ctrl_block startup; do \
+	  for bench in gain hd3 response cmfb ctrl_block ctrlamp startup; do \
 	    signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 | head -n 1; \
 	  done; \
 	done

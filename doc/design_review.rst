@@ -188,7 +188,7 @@ Headroom, the branch limits (1.39 to 1.47 times the x = 1 current, under 0.001 d
 Crossings
 ---------
 
-The shortest bench of each block was run once outside CI at four crossings that the specification's ranges allow, with ``crossings/vga_crossings.toml``. Every figure held its row.
+The shortest bench of each block was run once outside CI at four crossings that the specification's ranges allow, with ``crossings/vga_crossings.toml`` and both drawn blocks extracted (the benches of ``make crossings``, run in parallel by hand, one folder per crossing). Every figure held its row. The linear span at ff with low R and C, 1.62 V, 70 C has the least margin, 0.8 dB.
 
 .. list-table::
    :header-rows: 1
@@ -198,33 +198,40 @@ The shortest bench of each block was run once outside CI at four crossings that 
      - HD3 (dBc)
      - Bandwidth (MHz)
      - CMFB margin (deg)
+     - Control amplifier margin (deg)
      - M1 margin (mV)
      - I0 (uA)
    * - ss, low R and C, 1.62 V, 0 C
-     - 43.5
-     - -41.7
-     - 11.7
-     - 50.3
-     - 278
+     - 43.1
+     - -42.8
+     - 10.1
+     - 52.4
+     - 59.1
+     - 158
      - 9.59
    * - ff, high R and C, 1.98 V, 70 C
-     - 46.3
-     - -44.9
-     - 6.1
-     - 67.4
-     - 777
+     - 47.4
+     - -48.7
+     - 5.96
+     - 60.9
+     - 70.4
+     - 676
      - 7.25
    * - ff, low R and C, 1.62 V, 70 C
-     - 44.0
-     - -47.8
-     - 11.0
-     - 55.4
-     - 328
+     - 40.8
+     - -46.8
+     - 9.65
+     - 59.0
+     - 63.2
+     - 198
      - 11.0
    * - ss, high R and C, 1.98 V, 0 C
-     - 45.9
-     - -43.4
-     - 6.4
-     - 61.7
-     - 704
+     - 47.9
+     - -45.6
+     - 5.99
+     - 58.6
+     - 66.7
+     - 606
      - 6.38
+
+The limit margin at ss, high R and C, 1.98 V, 0 C, the case of T3, is 53.1 deg with 4 pF on each limit node.
