@@ -75,7 +75,7 @@ make gain     # the main job: the gain curve against vc at tt, with its line fit
 make test     # the measurement package's tests
 ```
 
-`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic and the sky130A kit under `$PDK_ROOT`, as the machine provides them. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
+`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic and the sky130A kit under `$PDK_ROOT`, as the machine provides them. On a clean clone with 8 cores it took 16 minutes 16 seconds: the tests 2 s, the layouts and the two block configurations under a minute, and the whole amplifier 15 minutes, most of it the extracted benches and the 30-sample mismatch runs. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
 
 ## Layout of the repository
 
