@@ -16,11 +16,11 @@ test: venv
 	$(VENV)/bin/python -m pytest -q
 
 # The gain curve at one corner
-gain: venv
+gain: venv layout
 	signoff sim $(CONFIG) gain --corner $(CORNER) --samples 0
 
 # Any bench at one corner: make sim BENCH=response CORNER=ss_1v62_0c
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: venv layout
@@ -46,7 +46,7 @@ plots:
 
 # Shortest benches at the crossings beyond the five corners, by hand
 CROSSINGS := x_ss_lowrc_1v62_0c x_ff_highrc_1v98_70c x_ff_1v62_70c x_ss_highrc_1v98_0c
-crossings: venv
+crossings: venv layout
 	for corner in $(CROSSINGS); do \
 	  for bench in gain hd3 response cmfb ctrl_block ctrlamp startup; do \
 	    signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 | head -n 1; \
