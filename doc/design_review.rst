@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Common-mode loop at vc = 1.4 V latched with the loads cut off, because the sensed current drove H directly (positive feedback).
      - Serious
      - The sensed load current is folded once through an NMOS mirror and compared at H with a PMOS copy of the reference.
-     - ``cmfb`` bench: H started at each rail at vc = 0.3 V, Vmid and 1.4 V, both stages, every corner. Planted fault ``cmfb_no_fold`` (gain_linear falls to 25 to 40 dB over the corners).
+     - ``cmfb`` bench: H started at each rail at vc = 0.3 V, Vmid and 1.4 V, both stages, every corner. Planted fault ``cmfb_no_fold``, now in ``vga_stage2``, which stays a schematic: gain_linear falls to 15.2 to 36.5 dB over the corners.
    * - R2
      - A model built on the Ia/Ib law is 7 to 13 dB off the transistors.
      - Serious
@@ -25,13 +25,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R3
      - M1 at an overdrive of 2u had no drain headroom under its PMOS mirror diode.
      - Serious
-     - u is 0.14 to 0.23 V and the mirror diodes are 16 units of 10/1.
-     - ``ctrl_headroom`` row (M1 saturation margin at x = 1, at least 355 mV over the corners and 278 mV at ss with low resistors).
+     - u is 0.14 to 0.25 V and the mirror diodes are 16 units of 10/1.
+     - ``ctrl_headroom`` row (M1 margin at x = 1 against its overdrive, read from node voltages): 261 mV worst (ss 1.62 V 0 C), and 158 mV at ss with low resistors (crossings run).
    * - R4
      - The control amplifier's phase margin was planned at vc = 0.3 and 1.4 V, where it is railed.
      - Serious
-     - Margin taken at Vmid - u, Vmid and Vmid + u from the replica at each corner; recovery from 0.3 and 1.4 V checked by a step.
-     - ``ctrlamp`` bench and ``ctrl_amp_phase_margin`` row (85.6 deg worst).
+     - With the scaled control input (R17) the amplifier no longer rails anywhere in the control range, so the margin is taken at vc = 0, 0.3 V, the law's centre, 1.4 V and vdd; recovery from 0.3 and 1.4 V is checked by a step.
+     - ``ctrlamp`` bench and ``ctrl_amp_phase_margin`` row, 61.8 deg worst (ff 1.98 V 0 C), by double injection (T2).
    * - R5
      - Bandwidth at maximum gain near 4.9 MHz, extracted, at ss 70 C.
      - Serious
@@ -41,27 +41,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A gain reset starved the stage-2 tail for several microseconds.
      - Serious
      - Interstage couplings of 2 pF and 1 Mohm (about 2.4 us); vicm from a replica at the actual Ia.
-     - ``tgc`` bench reset-and-burst case, ``recovery_us``: 4.2 us at tt, 1.7 to 7.7 us over the corners, so the 5 us target is missed at ss 1.62 V (5.2 us at 70 C, 7.7 us at 0 C). Listed in the pending file.
+     - ``tgc`` bench reset-and-burst case, ``recovery_us``: 0.7 to 1.2 us over the corners (see R24).
    * - R7
      - Load headroom at minimum gain and HD3 at the 20 dB point could not both hold at ss 1.62 V 0 C.
      - Serious
-     - Each stage's loads carry a share 1/beta of Ib/2 (6 in stage 1, 2 in stage 2), which places the stage-2 HD3 null near the 20 dB point without cutting headroom. The margin is thin: 1.3 dB at ss 1.62 V 0 C.
-     - ``hd3`` row (-41.3 dBc worst), ``gain`` rows at ss_1v62_0c, crossings run below.
+     - Each stage's loads carry a share of Ib/2 (1/6 in stage 1, 7/16 in stage 2, see R18), which places the stage-2 HD3 null near the 20 dB point without cutting headroom.
+     - ``hd3`` row (-43.4 dBc worst, ss 1.62 V 0 C), ``gain`` rows at ss_1v62_0c, crossings run below.
    * - R8
      - Transmission gates at mid-supply passed a tenth of the test current.
      - Serious
-     - NMOS switches; currents read with ``atest`` at 0.4 V; input short in an isolated p-well.
-     - ``test_route_drop`` row (testmode bench, 27 mV worst at 22 uA).
+     - Currents read with ``atest`` at 0.4 V, where the NMOS half conducts; input short in an isolated p-well. The routes are now transmission gates (R23).
+     - ``test_route_drop`` row (testmode bench, 26.8 mV worst at 22 uA).
    * - R9
      - 200 mVpp cannot be delivered at maximum gain.
      - Serious
      - Made known: the ``hd3`` bench prints the output level for -40 dBc at maximum gain, and the ``tgc`` tone stays inside it.
-     - ``hd3.vout40_mvpp``, 100 to 135 mVpp over the corners.
+     - ``hd3.vout40_mvpp``, 97 to 132 mVpp over the corners.
    * - R10
      - A 1.25 times series limit drooped the law by 0.7 to 2.6 dB.
      - Minor
      - The limit acts on the M1 and M2 gates at about 1.45 times the x = 1 current.
-     - ``ctrl_block`` prints ``law_err_db`` (0.85 to 1.6 dB, from the weak-inversion tail of M1 and M2, not from the limit).
+     - ``ctrl_block`` prints ``law_err_db`` (0.56 to 1.45 dB; the review of the revised stage found the limits bend the law by under 0.001 dB, so this is the square law itself).
    * - R11
      - The trim had no authority at minimum gain.
      - Minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Supply current was undercounted.
      - Minor
      - Counted at vc = 0 to vdd by a transient.
-     - ``supply_current`` row, 0.49 mA at tt.
+     - ``supply_current`` row, 0.52 mA at tt.
    * - R13
      - The controller had no defined state at power-up.
      - Minor
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The input coupling's noise line implied an unbudgeted area.
      - Minor
      - 10 pF and 1.2 Mohm per side, R C^2 = 1.2e-16 at typical and above 1e-16 with low resistors.
-     - ``noise`` row, 10.9 nV/rtHz worst.
+     - ``noise`` row, 11.4 nV/rtHz worst (ss 1.62 V 70 C).
    * - R17
      - The gain control was too steep (147 to 224 dB/V) and its window moved with the corner, so only 0.21 V of vc was linear at all five corners.
      - Serious
@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S1
      - u and the mirror diodes sized at ss 1.62 V 0 C with high resistors; with low resistors I0 rises and M1 could lose saturation.
      - Serious
-     - Checked, no change needed: at ss 1.62 V 0 C with low resistors I0 is 9.6 uA, u is 0.176 V, M1 keeps 278 mV of margin and the gain curve holds 43.5 dB within 1.5 dB.
+     - Checked, no change needed: at ss 1.62 V 0 C with low resistors, on the final design with both drawn blocks extracted, I0 is 9.6 uA, u is 0.20 V, M1 keeps 158 mV of margin and the gain curve holds 43.1 dB within 1.5 dB.
      - Crossings run (``make crossings``), recorded below.
    * - S2
      - The bit order of the serial test code was not defined, so a tester and a controller could disagree.
