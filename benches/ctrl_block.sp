@@ -35,7 +35,7 @@ set num_threads=1
 * runs on the extracted cell, whose devices are renumbered.
 op
 let vdd_v = v(vdd)
-dc vc 0 $&vdd_v 2m
+dc vc 0 $&vdd_v 10m
 let ia = i(va1)
 let ib = i(vb1)
 let ia0 = ia[0]

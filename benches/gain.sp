@@ -3,8 +3,12 @@ gain at 2 MHz against control voltage
 
 .control
 set num_threads=1
-let npoints = 111
-let vcs = 0.3 + 0.01 * vector(npoints)
+
+* SWEEP
+* 50 mV steps: the law is smooth, and the post script fits its line on a 10 mV
+* interpolation that lies within 0.05 dB of a 10 mV sweep.
+let npoints = 23
+let vcs = 0.3 + 0.05 * vector(npoints)
 let gains = vector(npoints)
 let i = 0
 while i < npoints

@@ -7,31 +7,62 @@ set wr_singlescale
 set wr_vecnames
 
 * CONTROL VOLTAGE FOR 20 DB
-let npoints = 23
-let vcs = 0.3 + 0.05 * vector(npoints)
-let gains = vector(npoints)
-let i = 0
-while i < npoints
-  alter vctl dc = vcs[i]
-  ac lin 1 2e6 2e6
-  let gains[i] = db(v(outp) - v(outn))
-  destroy all
-  let i = i + 1
-end
+* Regula falsi (Illinois) between the ends of the control range. The gain in dB
+* is nearly straight in vc there, so a few points find 20 dB within 0.05 dB.
+let vlow = 0.3
+let vhigh = 1.4
+let glow = 0
+let ghigh = 0
+let gnew = 0
 let vc20 = 0
-let i = 0
-while i < npoints - 1
-  if vc20 = 0
-    if gains[i] <= 20
-      if gains[i + 1] > 20
-        let vc20 = vcs[i] + 0.05 * (20 - gains[i]) / (gains[i + 1] - gains[i])
-      end
-    end
-  end
-  let i = i + 1
+alter vctl dc = vlow
+ac lin 1 2e6 2e6
+let glow[0] = db(v(outp) - v(outn))
+destroy all
+alter vctl dc = vhigh
+ac lin 1 2e6 2e6
+let ghigh[0] = db(v(outp) - v(outn))
+destroy all
+if glow >= 20
+  echo "error: the gain at 0.3 V is 20 dB or more"
+  quit 1
 end
-if vc20 = 0
-  echo "error: the gain never crosses 20 dB"
+if ghigh <= 20
+  echo "error: the gain at 1.4 V is 20 dB or less"
+  quit 1
+end
+let side = 0
+let count = 0
+let found = 0
+while count < 12
+  let vc20[0] = vlow + (vhigh - vlow) * (20 - glow) / (ghigh - glow)
+  alter vctl dc = vc20
+  ac lin 1 2e6 2e6
+  let gnew[0] = db(v(outp) - v(outn))
+  destroy all
+  if abs(gnew - 20) < 0.05
+    let found = 1
+    break
+  end
+  if gnew < 20
+    let vlow = vc20
+    let glow = gnew
+    if side = -1
+      let ghigh = 20 + (ghigh - 20) / 2
+    end
+    let side = -1
+  else
+    let vhigh = vc20
+    let ghigh = gnew
+    if side = 1
+      let glow = 20 + (glow - 20) / 2
+    end
+    let side = 1
+  end
+  let count = count + 1
+end
+if found = 0
+  echo "error: no control voltage within 0.05 dB of 20 dB"
   quit 1
 end
 echo "vc_20db = $&vc20"

@@ -34,3 +34,15 @@ def test_garbled_or_missing_sweep_fails(run_post, folder):
     process = run_post("gain", CASES / folder)
     assert process.returncode != 0
     assert "linear_ok" not in process.stdout
+
+
+def test_coarse_sweep_fits_on_the_fine_grid(run_post):
+    # Expected figures are those of the exact law on a 10 mV grid
+    process = run_post("gain", CASES / "gain_coarse")
+    assert process.returncode == 0, process.stderr
+    figures = parse_figures(process.stdout)
+    assert figures["linear_span_db"] == pytest.approx(32.379, abs=0.02)
+    assert figures["vc_low"] == pytest.approx(0.51)
+    assert figures["vc_high"] == pytest.approx(1.19)
+    assert figures["slope_db_per_v"] == pytest.approx(51.79, rel=0.01)
+    assert figures["span_db"] == pytest.approx(40.452, abs=0.001)

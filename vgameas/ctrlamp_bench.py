@@ -78,7 +78,7 @@ def need(values, name, deck):
     return values[name]
 
 
-def operating_point(header, netlist, fixture, folder, vdd):
+def operating_point(header, netlist, fixture, folder):
     """Vmid, and the centre of the law in vc, where the two branch currents are equal."""
     deck = f"""* vga_ctrl law centre
 {header}
@@ -88,7 +88,7 @@ vc vc 0 0.7
 xdut {DUT_PORTS} {CELL}
 .control
 set num_threads=1
-dc vc 0 {vdd:.4f} 2m
+dc vc 0.3 1.4 10m
 let balance = i(vma1) - i(vmb1)
 meas dc vc_centre when balance=0
 meas dc vmid find v(xdut.vmid) at=$&vc_centre
@@ -243,7 +243,7 @@ def main():
             raise BenchError("vga_bias is not in the netlist; list it in the bench's cells")
         fixture = LOADS + BIAS_CELL
 
-        vmid, centre = operating_point(header, netlist, fixture, folder, vdd)
+        vmid, centre = operating_point(header, netlist, fixture, folder)
         if not 0.3 < centre < 1.4:
             raise BenchError(f"the law is centred at vc = {centre:.3f} V, outside the control range")
         print(f"vmid_v = {vmid:.4f}")

@@ -1,12 +1,30 @@
+import numpy as np
+
 from vgameas.data import print_figure, read_table, run_file
+from vgameas.interp import pchip
 from vgameas.linefit import linear_span, total_span
 
 LINEAR_SPAN_DB = 40  # span that linear_ok asks for
+FIT_STEP_V = 0.01  # grid of the line fit
+
+
+def fit_grid(vc, gain_db, step=FIT_STEP_V):
+    """The sweep carried onto a 10 mV grid for the line fit.
+
+    The bench sweeps vc coarsely, and the smooth law is interpolated between
+    its points, so the window's ends resolve to the fit grid.
+    """
+    vc = np.asarray(vc, dtype=float)
+    count = int(round((vc[-1] - vc[0]) / step)) + 1
+    grid = np.round(vc[0] + step * np.arange(count), 9)
+    grid[-1] = min(grid[-1], vc[-1])
+    return grid, pchip(vc, gain_db, grid)
 
 
 def main():
     vc, gain_db = read_table(run_file("gain.txt"), ["vc", "gain_db"])
-    fit = linear_span(vc, gain_db)
+    grid, fine_db = fit_grid(vc, gain_db)
+    fit = linear_span(grid, fine_db)
 
     print_figure("span_db", total_span(gain_db))
     print_figure("linear_span_db", fit.span_db)

@@ -36,6 +36,11 @@ def gain_curve(slope):
     return {"vc": vc, "gain_db": gain}
 
 
+def soft_law(vc):
+    """60 dB/V through 0.85 V, bending softly to 45 dB of span at the ends."""
+    return 22.5 * np.tanh(60 * (vc - 0.85) / 22.5)
+
+
 def main():
     # Gain sweeps
     write(HERE / "gain" / "gain.txt", gain_curve(60))
@@ -45,6 +50,10 @@ def main():
     lines = garbled.read_text().splitlines(keepends=True)
     lines[40] = " ".join(lines[40].split()[:1]) + "\n"
     garbled.write_text("".join(lines))
+
+    # Coarse sweep of a smooth law, as the gain bench takes it
+    coarse = np.round(np.arange(0.30, 1.4001, 0.05), 6)
+    write(HERE / "gain_coarse" / "gain.txt", {"vc": coarse, "gain_db": soft_law(coarse)})
 
     # HD3 at 20 dB and at maximum gain
     time = np.arange(600) * 10e-9
