@@ -13,15 +13,15 @@ xbbuf bias_buf bias_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=1
 vbtest bias_test 0 0.4
 
 * STAGE INPUT DIODES
-* Each is 1/8 of a stage input diode, which puts the nodes where the stages hold them.
+* Each is a stage input diode as drawn (four 2/2 fingers), so the mirror drains sit where the stages hold them.
 va1 ia1 da1 0
 vb1 ib1 db1 0
 va2 ia2 da2 0
 vb2 ib2 db2 0
-xda1 da1 da1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdb1 db1 db1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xda2 da2 da2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdb2 db2 db2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xda1 da1 da1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xdb1 db1 db1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xda2 da2 da2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xdb2 db2 db2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * TEST PIN
 vta ia_test 0 0.4
