@@ -36,6 +36,52 @@ def gain_curve(slope):
     return {"vc": vc, "gain_db": gain}
 
 
+def route_waves(variant):
+    """Pin levels of the testmode_logic sequence at 1.8 V, ideal edges 1 ns long."""
+    loads = [0.79e-6, 1.59e-6, 2.69e-6]
+    relay = (1.40e-6, 2.70e-6)
+    on = {"en_ia": [(loads[0], loads[1])], "en_cm1": [(loads[1], loads[2])]}
+    if variant == "lsb_first":
+        on = {"en_short": [(loads[0], loads[1])], "en_ib": [(loads[1], loads[2])]}
+    if variant == "glitch":
+        on["en_ib"] = [(loads[1] - 2e-9, loads[1] + 1e-9)]
+    breaks = {0.0, 3.35e-6, *relay}
+    for spans in on.values():
+        for start, stop in spans:
+            breaks.update((start, stop))
+    time = np.array(sorted(breaks | {t + 1e-9 for t in breaks if t < 3.3e-6}))
+
+    def level(spans):
+        wave = np.zeros_like(time)
+        for start, stop in spans:
+            wave[(time > start) & (time <= stop)] = 1.8
+        return wave
+
+    columns = {"time": time, "supply": np.full_like(time, 1.8)}
+    for name in ["en_short", "en_ia", "en_ib", "en_i0", "en_cm1", "en_cm2"]:
+        columns[name] = level(on.get(name, []))
+    if variant == "midlevel":
+        columns["en_i0"] = np.where(time > loads[1], 0.9, 0.0)
+    relay_open = (time > relay[0]) & (time <= relay[1])
+    ia_on = columns["en_ia"] > 0.9
+    cm1_on = columns["en_cm1"] > 0.9
+    current = np.where(ia_on, 28.9e-6, 0.04e-6)
+    if variant == "no_current":
+        current = np.full_like(time, 0.04e-6)
+    columns["i_atest"] = np.where(relay_open, 0.0, current)
+    columns["cm1"] = np.where(cm1_on, 0.782, 0.803)
+    columns["atest"] = np.where(relay_open, np.where(cm1_on, 0.7816, 0.0), 0.4)
+    return columns
+
+
+CHECKS = """time code meter window
+0.6e-6 0 current 0.41e-6
+1.35e-6 1 current 0.69e-6
+2.55e-6 4 voltage 1.49e-6
+3.3e-6 0 current 2.59e-6
+"""
+
+
 def main():
     # Gain sweeps
     write(HERE / "gain" / "gain.txt", gain_curve(60))
@@ -87,6 +133,14 @@ def main():
     vc = np.where(after, 0.3, 1.4)
     amplitude = np.where(after, 0.01 * (1 - 0.5 * np.exp(-(time - 3e-6) / 1e-6)), 0.1)
     write(HERE / "tgc" / "reset.txt", {"time": time, "vout": 1e-3 + tone(time, amplitude), "vc": vc})
+
+    # Test routes driven by the controller
+    for variant in ["clean", "lsb_first", "midlevel", "glitch", "no_current"]:
+        write(HERE / "routes" / variant / "waves.txt", route_waves(variant))
+        (HERE / "routes" / variant / "checks.txt").write_text(CHECKS)
+    garbled = HERE / "routes" / "garbled_checks"
+    write(garbled / "waves.txt", route_waves("clean"))
+    (garbled / "checks.txt").write_text(CHECKS.replace("4 voltage", "4 volts"))
 
 
 if __name__ == "__main__":
