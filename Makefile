@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: venv test gain sim signoff crossings layout plots clean
+.PHONY: venv test gain sim ctrl signoff crossings layout plots clean
 
 venv: $(VENV)/.done
 
@@ -22,6 +22,11 @@ gain: venv layout
 # Any bench at one corner: make sim BENCH=response CORNER=ss_1v62_0c
 sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The controller's benches, then its co-simulation with the amplifier at one corner
+ctrl: venv layout
+	signoff sim $(CONFIG) ctrl_tb ctrl_reset ctrl_flow --corner tt
+	signoff sim $(CONFIG) testmode_logic --corner $(CORNER)
 
 signoff: venv layout
 	signoff run $(CONFIG)
