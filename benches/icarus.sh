@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Compiles one Icarus testbench with the controller and runs it in the run folder.
 set -euo pipefail
 
 bench=$1

@@ -37,7 +37,12 @@ Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 
 | Control amplifier phase margin | at least 45 deg | 61.8 deg | ff 1.98 V 0 C | met |
 | Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | met |
 | Gain drift 0 to 70 C (stretch) | at most 3 dB | 3.35 dB | ss 1.62 V | missed |
-| Model agreement, controller rows | | | | not built |
+| Model agreement | at most 1 dB | | | not built |
+| Controller bench failures | 0 | 0 | Icarus | met |
+| Controller outputs unknown after reset | 0 | 0 | Icarus | met |
+| Controller routing violations | 0 | 0 | stock flow | met |
+| Controller slack, slow Liberty, 5 % derate | at least 0 ns | 0.91 ns (hold) | ss -40 C 1.60 V | met |
+| Controller slack, fast Liberty, 5 % derate | at least 0 ns | 0.30 ns (hold) | ff 100 C 1.95 V | met |
 
 The project's own rows, from the same run:
 
@@ -50,6 +55,9 @@ The project's own rows, from the same run:
 | Stage-2 tail margin | at least 50 mV | 78 mV | ss 1.62 V 0 C |
 | Ia/4 test route drop at 22 uA | at most 100 mV | 26.8 mV | ss 1.62 V 70 C |
 | Undriven `trst_n` during power-up | at most 0.5 V | 0.45 V | ff 1.98 V 70 C |
+| Route errors, controller RTL driving the amplifier | 0 | 0 | every corner |
+
+The controller rows and the route-error row were run with `signoff sim` (the controller's benches, and `testmode_logic` at the five corners), not yet in a CI run. The controller is a SystemVerilog RTL (`logic/vga_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow, and `testmode_logic` runs it in Icarus through ngspice's `d_cosim` against the transistors; its interface is in `doc/test_mode.md`.
 
 At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset the output settles within 1 dB in 0.7 to 1.2 us. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target.
 
@@ -75,14 +83,16 @@ make gain     # the main job: the gain curve against vc at tt, with its line fit
 make test     # the measurement package's tests
 ```
 
-`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic and the sky130A kit under `$PDK_ROOT`, as the machine provides them. On a clean clone with 8 cores it took 16 minutes 16 seconds: the tests 2 s, the layouts and the two block configurations under a minute, and the whole amplifier 15 minutes, most of it the extracted benches and the 30-sample mismatch runs. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
+`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic, Icarus Verilog with the `d_cosim` shim of ngspice, the stock OpenROAD flow under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`, as the machine provides them, and stops with a plain message if one is missing. On a clean clone with 8 cores it took 16 minutes 16 seconds: the tests 2 s, the layouts and the two block configurations under a minute, and the whole amplifier 15 minutes, most of it the extracted benches and the 30-sample mismatch runs. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, `make ctrl` runs the controller's benches (its Icarus benches and its flow in about a minute, then `testmode_logic` at one corner in 20 to 30 s), and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit per leaf block, and the top level `vga.spice` |
-| `benches/` | ngspice decks, one per bench, around `fixture.sp` (the amplifier between its LNA and ADC) |
+| `benches/` | ngspice decks, one per bench, around `fixture.sp` (the amplifier between its LNA and ADC), and the controller's Icarus testbenches |
+| `logic/` | the test controller `vga_testctl` in SystemVerilog |
+| `flow/` | the controller's stock-flow configuration, SDC and per-corner timing script |
 | `vgameas/` | measurement code: line fit, HD3 from an FFT, tone envelope, loop gain, and the `cmfb` and `ctrlamp` benches |
 | `layout/` | one Magic Tcl script per drawn block, and `png.py` for the pictures |
 | `signoff/` | `vga.toml` (cells, benches, faults), `vga_ctrl.toml` and `vga_stage.toml` for the drawn blocks, the locked limits, and `pending` |
