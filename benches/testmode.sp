@@ -145,7 +145,7 @@ echo "err_cm2_mv = $&err_cm2"
 meas tran gate_p find v(f_g1p) at=20u
 meas tran gate_n find v(f_g1n) at=20u
 meas tran vicm_f find v(f_vicm) at=20u
-let short = (gate_p > gate_n ? gate_p - vicm_f : gate_n - vicm_f) / 1e-6
+let short = (gate_p gt gate_n ? gate_p - vicm_f : gate_n - vicm_f) / 1e-6
 echo "short_ohm = $&short"
 
 * OFF CAPACITANCE ON G1P FROM A 1 V/US RAMP
