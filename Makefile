@@ -55,3 +55,27 @@ crossings: venv layout
 
 clean:
 	rm -rf build
+
+# MODEL
+# Records too long for transistors, on the model at tt with the constants that the model bench
+# takes from the blocks alone at tt. The bench's run folder holds its model card.
+MODEL_RUN := build/signoff/vga.sim.model/spec/model/tt
+ECHOES := 6 14 22 30 38 46 54 62 70 78 86 94   # echo centres in us, as model/ramp.sp places them
+
+.PHONY: model-card model-ramp model-linearity
+
+model-card: venv layout
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	mkdir -p build/model
+	cp $(MODEL_RUN)/vga_model.sp build/model/vga_model.sp
+	openvaf model/vga.va -o build/model/vga.osdi
+
+model-ramp: model-card
+	rm -f build/model/ramp.txt build/model/ramp_source.txt
+	cd build/model && ngspice -b $(CURDIR)/model/ramp.sp > ramp.log 2>&1 && ! grep -qi '^error' ramp.log || { tail -n 20 $(CURDIR)/build/model/ramp.log; exit 1; }
+	$(VENV)/bin/python -m vgameas.records ramp build/model --echoes $(ECHOES)
+
+model-linearity: model-card
+	rm -f build/model/linearity.txt
+	cd build/model && ngspice -b $(CURDIR)/model/linearity.sp > linearity.log 2>&1 && ! grep -qi '^error' linearity.log || { tail -n 20 $(CURDIR)/build/model/linearity.log; exit 1; }
+	$(VENV)/bin/python -m vgameas.records linearity build/model

@@ -16,10 +16,10 @@ def two_port(drive, inject):
     current into the output), complex, on one side of the differential stage.
     Returns Y with [i_gate, i_out] = Y [v_gate, v_out].
     """
+    if len(drive) != 4 or len(inject) != 4:
+        raise FitError("an excitation needs gate and output voltages and currents")
     voltages = np.array([drive[:2], inject[:2]], dtype=complex)
     currents = np.array([drive[2:], inject[2:]], dtype=complex)
-    if voltages.shape != (2, 2) or currents.shape != (2, 2):
-        raise FitError("an excitation needs gate and output voltages and currents")
     if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(currents))):
         raise FitError("an excitation has a value that is not finite")
     if abs(np.linalg.det(voltages)) < 1e-12 * np.abs(voltages).max() ** 2:

@@ -88,6 +88,47 @@ def main():
     amplitude = np.where(after, 0.01 * (1 - 0.5 * np.exp(-(time - 3e-6) / 1e-6)), 0.1)
     write(HERE / "tgc" / "reset.txt", {"time": time, "vout": 1e-3 + tone(time, amplitude), "vc": vc})
 
+    # Control law: EKV charge law with mobility reduction, limited at 14 uA, 10 mV steps
+    write(HERE / "law" / "law.txt", law_sweep())
+    garbled = HERE / "law_garbled" / "law.txt"
+    write(garbled, law_sweep())
+    lines = garbled.read_text().splitlines(keepends=True)
+    lines[60] = lines[60].split()[0] + " 1.0e-06 x\n"
+    garbled.write_text("".join(lines))
+
+    # Model records: four echoes of known gain, and a 1 mV law with a 0.2 dB ripple
+    time = np.arange(4001) * 5e-9
+    source = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for centre, gain_db in zip((4e-6, 8e-6, 12e-6, 16e-6), (0.0, 12.0, 24.0, 30.0)):
+        burst = 1e-3 * np.exp(-(((time - centre) / 0.6e-6) ** 2)) * np.sin(2 * np.pi * FREQUENCY * (time - centre))
+        source += burst
+        vout += 10 ** (gain_db / 20) * burst
+    vc = 0.3 + 0.05 * time / 1e-6
+    write(HERE / "records" / "ramp.txt", {"time": time, "vout": vout, "vc": vc})
+    write(HERE / "records" / "ramp_source.txt", {"time": time, "vsrc": source})
+    vc = 0.3 + 0.001 * np.arange(1101)
+    write(HERE / "records" / "linearity.txt", {"vc": vc, "gain_db": 60 * (vc - 0.3) - 10 + 0.2 * np.sin(2 * np.pi * vc / 0.1)})
+    coarse = 0.3 + 0.002 * np.arange(551)
+    write(HERE / "records_coarse" / "linearity.txt", {"vc": coarse, "gain_db": 60 * (coarse - 0.3)})
+
+
+LAW = {"i0c": 1.0e-6, "specific": 0.4e-6, "n": 1.2, "u": 0.17, "theta": 0.04, "vc0": 0.78}
+LAW_TEMP = 27.0
+
+
+def law_sweep():
+    """Ia/8 and Ib/8 of the law in LAW at 27 C, each held below 14 uA."""
+    vc = np.round(np.arange(0.0, 1.8001, 0.01), 6)
+    unit = 2 * LAW["n"] * 1.380649e-23 * (LAW_TEMP + 273.15) / 1.602176634e-19
+    x = 0.36 * (vc - LAW["vc0"])
+    branches = []
+    for sign in (1, -1):
+        charge = np.log1p(np.exp((LAW["u"] + sign * x) / unit))
+        current = LAW["i0c"] + LAW["specific"] * charge**2 / (1 + LAW["theta"] * charge)
+        branches.append(np.minimum(current, 14e-6))
+    return {"vc": vc, "ia": branches[0], "ib": branches[1]}
+
 
 if __name__ == "__main__":
     main()
