@@ -97,7 +97,7 @@ def main():
     garbled.write_text("".join(lines))
 
     # Model records: four echoes of known gain, and a 1 mV law with a 0.2 dB ripple
-    time = np.arange(4001) * 5e-9
+    time = np.arange(2001) * 10e-9
     source = np.zeros_like(time)
     vout = np.zeros_like(time)
     for centre, gain_db in zip((4e-6, 8e-6, 12e-6, 16e-6), (0.0, 12.0, 24.0, 30.0)):
