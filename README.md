@@ -77,14 +77,33 @@ make test     # the measurement package's tests
 
 `bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic and the sky130A kit under `$PDK_ROOT`, as the machine provides them. On a clean clone with 8 cores it took 16 minutes 16 seconds: the tests 2 s, the layouts and the two block configurations under a minute, and the whole amplifier 15 minutes, most of it the extracted benches and the 30-sample mismatch runs. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
 
+## Model
+
+`model/vga.va` is a small-signal Verilog-A model for OpenVAF of the gain against `vc`, the poles and the input noise. The control law is the EKV charge law of M1 and M2 with mobility reduction, each stage an EKV pair gm over an EKV load gm plus output conductance, with its node capacitance, Cgs to AC ground and Cgd to the opposite output, so the Miller divider at each coupling follows the model's own gain. Each coupling is its series capacitor, bottom plate and bias resistor, the buffer a gain and a pole, and the noise a white density with a flicker corner at the input.
+
+The `model` bench takes every constant from simulations of single blocks at the corner, through their ports, so it runs on the extracted cells: I0 and the law from `vga_bias` and `vga_ctrl` (the `law` deck), each stage's two-port at 2 MHz over a grid of 18 Ia, Ib pairs along the law (Ib at 0.7, 1 and 1.4 times its law value), each stage loaded by its next stage, the couplings and the buffer alone, and the noise of the input coupling with stage 1 at the maximum-gain currents. It then runs the whole amplifier's 2 MHz gain on transistors and the compiled model over the same 45 points of `vc` (25 mV steps from 0.3 to 1.4 V) and prints `gain_error_db`, the largest difference inside the transistors' fitted linear window at those points. It takes about 70 s a corner on one core.
+
+| Corner | gain_error_db | Window | bw, transistors / model | en at 1 MHz, transistors / model |
+|---|---|---|---|---|
+| tt | 0.21 dB | 0.325 to 1.10 V | 7.36 / 7.64 MHz | 10.12 / 10.17 nV/rtHz |
+| ss 1.62 V 0 C | 0.25 dB | 0.40 to 1.05 V | 6.39 / 6.73 MHz | 9.81 / 9.85 nV/rtHz |
+| ss 1.62 V 70 C | 0.23 dB | 0.30 to 1.125 V | 6.28 / 6.53 MHz | 11.43 / 11.47 nV/rtHz |
+| ff 1.98 V 0 C | 0.19 dB | 0.325 to 1.125 V | 9.24 / 9.54 MHz | 9.42 / 9.50 nV/rtHz |
+| ff 1.98 V 70 C | 0.17 dB | 0.30 to 1.20 V | 9.30 / 9.56 MHz | 11.23 / 11.28 nV/rtHz |
+
+These figures are from `signoff sim signoff/vga.toml model` at each corner. The `law` bench prints the fitted law and I0 alone, and its rows (`law_i0`, `law_k`, `law_u`, `law_centre`, `law_fit`) bound them from the clean design's spread over the corners, so a slip in a block that the model characterises is caught even though the model follows it (the planted fault `bias_copy_half`).
+
+Records too long for transistors run on the model at tt: `make model-ramp` writes a 100 us time-gain ramp with twelve echoes to `build/model/ramp.txt` (time, vout, vc) and prints the echo gains' span and their worst deviation from a line; `make model-linearity` writes the gain in 1 mV steps to `build/model/linearity.txt` (vc, gain_db). Both first run the `model` bench at tt for the model card.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit per leaf block, and the top level `vga.spice` |
 | `benches/` | ngspice decks, one per bench, around `fixture.sp` (the amplifier between its LNA and ADC) |
-| `vgameas/` | measurement code: line fit, HD3 from an FFT, tone envelope, loop gain, and the `cmfb` and `ctrlamp` benches |
+| `vgameas/` | measurement code: line fit, HD3 from an FFT, tone envelope, loop gain, the law and stage fits, the model records, and the `cmfb`, `ctrlamp` and `model` benches |
 | `layout/` | one Magic Tcl script per drawn block, and `png.py` for the pictures |
+| `model/` | the Verilog-A model and the decks of its long records |
 | `signoff/` | `vga.toml` (cells, benches, faults), `vga_ctrl.toml` and `vga_stage.toml` for the drawn blocks, the locked limits, and `pending` |
 | `tests/` | pytest tests; `cases/` holds their inputs, `faults/` the planted faults |
 | `doc/` | design review, design failures, the test-mode interface |
