@@ -25,10 +25,13 @@ wrdata ramp.txt vout vc
 destroy all
 
 * RESET FROM 1.4 TO 0.3 V, THEN A BURST
+* The burst starts with the fall of vc, so its first 100 ns pass at high gain and leave a
+* baseline shift that decays with the interstage couplings. The record runs 16 us past the
+* step, so the baseline settles at the slow corners before the last 3 us that set the reference.
 alter vctl dc = 1.4
-alter @vctl[pwl] = [ 0 1.4 4u 1.4 4.1u 0.3 40u 0.3 ]
-alter @vs[sin] = [ 0 0.02 2meg 4u ]
-tran 4n 24u 0 4n
+alter @vctl[pwl] = [ 0 1.4 1u 1.4 1.1u 0.3 40u 0.3 ]
+alter @vs[sin] = [ 0 0.02 2meg 1u ]
+tran 4n 17u 0 4n
 linearize
 let vout = v(outp) - v(outn)
 let vc = v(vc)

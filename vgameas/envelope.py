@@ -11,6 +11,16 @@ def tone_envelope(time, signal, frequency):
     drift is taken out too, as the local slope of the whole-period means.
     Returns the period centre times and the peak amplitudes.
     """
+    centres, amplitudes, _ = tone_periods(time, signal, frequency)
+    return centres, amplitudes
+
+
+def tone_periods(time, signal, frequency):
+    """Period centres, tone amplitudes and signal means over whole periods.
+
+    The mean over one whole period of the tone is the baseline on which the
+    tone rides. See tone_envelope for the amplitudes.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if signal.shape != time.shape:
@@ -60,4 +70,21 @@ def tone_envelope(time, signal, frequency):
 
     # The flat term is zero on a whole-sample period and cancels the offset otherwise
     amplitudes = 2.0 * np.abs(tone - means * flat - slope * ramp) / period
-    return centres, amplitudes
+    return centres, amplitudes, means
+
+
+def window_mean(time, signal, begin, end):
+    """Mean of a signal from begin to end, trapezoid rule with interpolated edges."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape:
+        raise DataError("time and signal differ in length")
+    if not end > begin:
+        raise ValueError("window must have a positive length")
+    if begin < time[0] or end > time[-1]:
+        raise DataError(f"window {begin:.4g} to {end:.4g} s lies outside the record")
+    first = np.searchsorted(time, begin, side="right")
+    last = np.searchsorted(time, end, side="left")
+    t = np.concatenate([[begin], time[first:last], [end]])
+    x = np.concatenate([[np.interp(begin, time, signal)], signal[first:last], [np.interp(end, time, signal)]])
+    return float(np.sum(0.5 * (x[1:] + x[:-1]) * np.diff(t)) / (end - begin))

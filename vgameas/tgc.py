@@ -3,14 +3,13 @@ import numpy as np
 from vgameas.data import DataError, print_figure, read_table, run_file
 from vgameas.envelope import tone_envelope
 from vgameas.linefit import linear_span
+from vgameas.recovery import falling_edge, settle
 
 FREQUENCY = 2e6
 VC_MIN = 0.3
 VC_MAX = 1.4
 VC_MARGIN = 0.01
 STEP_THRESHOLD = 0.85  # vc halfway between the ends of the control range
-BAND_DB = 1.0
-REFERENCE_TIME = 3e-6  # final stretch that sets the settled amplitude
 
 
 def ramp(time, vout, vc, frequency=FREQUENCY):
@@ -36,42 +35,8 @@ def ramp(time, vout, vc, frequency=FREQUENCY):
 
 
 def recovery(time, vout, vc, frequency=FREQUENCY):
-    """Time from a falling vc step to the settled output amplitude.
-
-    The step is the first sample where vc falls through the threshold. The
-    result runs to the centre of the first period from which on every
-    period stays within the band of the mean amplitude over the final
-    stretch of the record.
-    """
-    time = np.asarray(time, dtype=float)
-    vc = np.asarray(vc, dtype=float)
-    below = vc < STEP_THRESHOLD
-    falls = np.flatnonzero(~below[:-1] & below[1:])
-    if falls.size == 0:
-        raise DataError(f"vc never falls through {STEP_THRESHOLD} V")
-    step_time = time[falls[0] + 1]
-
-    centres, amplitudes = tone_envelope(time, vout, frequency)
-    period = 1.0 / frequency
-    starts = centres - 0.5 * period
-    after = starts >= step_time - 1e-6 * period
-
-    # Settled amplitude
-    final = starts >= time[-1] - REFERENCE_TIME - 1e-6 * period
-    if not np.any(final) or not np.all(after[final]):
-        raise DataError("record ends less than the reference stretch after the step")
-    reference = amplitudes[final].mean()
-    if not reference > 0:
-        raise DataError("no tone at the end of the record")
-
-    # First period that stays in the band
-    with np.errstate(divide="ignore"):
-        deviation_db = 20 * np.log10(amplitudes / reference)
-    outside = np.flatnonzero(after & ~(np.abs(deviation_db) <= BAND_DB))
-    settled = outside[-1] + 1 if outside.size else int(np.flatnonzero(after)[0])
-    if settled >= centres.size:
-        raise DataError("output amplitude does not settle within the band")
-    return float(centres[settled] - step_time)
+    """Recovery of the tone and its baseline after vc falls through the threshold."""
+    return settle(time, vout, falling_edge(time, vc, STEP_THRESHOLD), frequency)
 
 
 def main():
@@ -84,7 +49,11 @@ def main():
 
     # Gain reset
     time, vout, vc = read_table(run_file("reset.txt"), ["time", "vout", "vc"])
-    print_figure("recovery_us", 1e6 * recovery(time, vout, vc))
+    reset = recovery(time, vout, vc)
+    print_figure("recovery_us", 1e6 * reset.settled_s)
+    print_figure("envelope_recovery_us", 1e6 * reset.envelope_s)
+    print_figure("baseline_1us_mv", 1e3 * reset.baseline_probe)
+    print_figure("reset_tone_mv", 1e3 * reset.amplitude)
 
 
 if __name__ == "__main__":
