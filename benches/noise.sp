@@ -12,5 +12,10 @@ let en_nv = inoise_spectrum[20] * 1e9
 let eo_uv = onoise_spectrum[20] * 1e6
 echo "en_nv = $&en_nv"
 echo "eo_uv = $&eo_uv"
+
+* SPECTRUM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

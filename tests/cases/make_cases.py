@@ -81,12 +81,50 @@ def main():
     vout = 3e-3 + 1e2 * time + tone(time, 0.1 * 10 ** (level_db / 20))
     write(HERE / "tgc" / "ramp.txt", {"time": time, "vout": vout, "vc": vc})
 
-    # Gain reset at 3 us, settling with a 1 us time constant
+    # Gain reset at 3 us, tone and baseline settling with a 1 us time constant
     time = np.arange(751) * 20e-9
     after = np.arange(751) >= 150
     vc = np.where(after, 0.3, 1.4)
-    amplitude = np.where(after, 0.01 * (1 - 0.5 * np.exp(-(time - 3e-6) / 1e-6)), 0.1)
-    write(HERE / "tgc" / "reset.txt", {"time": time, "vout": 1e-3 + tone(time, amplitude), "vc": vc})
+    since = np.where(after, time - 3e-6, 0.0)
+    amplitude = np.where(after, 0.01 * (1 - 0.5 * np.exp(-since / 1e-6)), 0.1)
+    baseline = 1e-3 + np.where(after, 12e-3 * np.exp(-since / 1e-6), 0.0)
+    reset = {"time": time, "vout": baseline + tone(time, amplitude), "vc": vc}
+    write(HERE / "tgc" / "reset.txt", reset)
+
+    # The same reset with a row cut short
+    garbled = HERE / "tgc_garbled" / "reset.txt"
+    write(garbled, reset)
+    lines = garbled.read_text().splitlines(keepends=True)
+    lines[300] = " ".join(lines[300].split()[:2]) + "\n"
+    garbled.write_text("".join(lines))
+    (HERE / "tgc_garbled" / "ramp.txt").write_text((HERE / "tgc" / "ramp.txt").read_text())
+
+
+    # Overload: a burst from 1 to 3 us, then a 10 mV tone on a baseline that decays with 2 us
+    time = np.arange(1501) * 20e-9
+    burst = ((time >= 1e-6 - 1e-12) & (time < 3e-6 - 1e-12)).astype(float)
+    since = np.clip(time - 3e-6, 0.0, None)
+    amplitude = np.where(burst > 0, 0.2, 0.01)
+    baseline = 2e-3 + np.where(time >= 3e-6 - 1e-12, -33e-3 * np.exp(-since / 2e-6), 0.0)
+    overload = {"time": time, "vout": baseline + tone(time, amplitude), "burst": burst}
+    write(HERE / "overload" / "overload.txt", overload)
+    write(HERE / "overload_garbled" / "overload.txt", {"time": time, "vout": overload["vout"]})
+
+    # HD3 curve: two gains, levels of 100, 200 and 400 mVpp with HD3 rising 40 dB a decade
+    write(HERE / "hd3_curve" / "curve_gain.txt", {"vc": np.array([0.5, 1.4]), "gain_db": np.array([10.0, 50.0]), "input_loss_db": np.array([1.0, 2.0])})
+    time = np.arange(600) * 10e-9
+    for point, hd3_at_200 in ((1, -52.0), (2, -34.0)):
+        for vpp in (0.1, 0.2, 0.4):
+            hd3_dbc = hd3_at_200 + 40 * np.log10(vpp / 0.2)
+            write(
+                HERE / "hd3_curve" / f"curve_{point}_{round(vpp * 1e3)}.txt",
+                {"time": time, "vout": 0.01 + tone(time, vpp / 2, -80, hd3_dbc)},
+            )
+    gap = HERE / "hd3_curve_gap"
+    write(gap / "curve_gain.txt", {"vc": np.array([0.5, 1.4]), "gain_db": np.array([10.0, 50.0]), "input_loss_db": np.array([1.0, 2.0])})
+    coarse = np.arange(300) * 20e-9
+    for point, level in ((1, 100), (1, 200), (1, 400), (2, 100), (2, 400)):
+        write(gap / f"curve_{point}_{level}.txt", {"time": coarse, "vout": tone(coarse, 0.1, -80, -50)})
 
 
 if __name__ == "__main__":
