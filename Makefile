@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: venv test gain sim signoff crossings layout plots clean
+.PHONY: venv test gain sim signoff crossings layout plots datasheet clean
 
 venv: $(VENV)/.done
 
@@ -43,6 +43,15 @@ plots:
 	for cell in $(DRAWN); do \
 	  if [ -s build/gds/$$cell.gds ]; then $(KLAYOUT_PYTHON) layout/png.py $$cell || exit 1; fi; \
 	done
+
+# Datasheet curves and the table of figures, from signoff sim runs at the five corners.
+# The model's ramp comes from model-ramp; the script fails if its record is missing.
+datasheet: $(VENV)/.plot layout plots model-ramp
+	$(VENV)/bin/python doc/datasheet_plots.py
+
+$(VENV)/.plot: $(VENV)/.done
+	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
+	touch $@
 
 # Shortest benches at the crossings beyond the five corners, by hand
 CROSSINGS := x_ss_lowrc_1v62_0c x_ff_highrc_1v98_70c x_ff_1v62_70c x_ss_highrc_1v98_0c

@@ -51,7 +51,7 @@ The project's own rows, from the same run:
 | Ia/4 test route drop at 22 uA | at most 100 mV | 26.8 mV | ss 1.62 V 70 C |
 | Undriven `trst_n` during power-up | at most 0.5 V | 0.45 V | ff 1.98 V 70 C |
 
-At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset the output settles within 1 dB in 0.7 to 1.2 us. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target.
+At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 0.7 to 1.2 us, and the output's baseline is within a tenth of the tone after 4.7 to 9.2 us (`tgc` bench, `recovery_us`). The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target.
 
 ## Layout
 
@@ -73,6 +73,7 @@ The sign-off command `signoff` must be on the PATH; it is the project's sign-off
 ```
 make gain     # the main job: the gain curve against vc at tt, with its line fit
 make test     # the measurement package's tests
+make datasheet  # the datasheet's curves in doc/ and its table of figures, from runs at the five corners
 ```
 
 `bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic and the sky130A kit under `$PDK_ROOT`, as the machine provides them. On a clean clone with 8 cores it took 16 minutes 16 seconds: the tests 2 s, the layouts and the two block configurations under a minute, and the whole amplifier 15 minutes, most of it the extracted benches and the 30-sample mismatch runs. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
@@ -87,7 +88,7 @@ make test     # the measurement package's tests
 | `layout/` | one Magic Tcl script per drawn block, and `png.py` for the pictures |
 | `signoff/` | `vga.toml` (cells, benches, faults), `vga_ctrl.toml` and `vga_stage.toml` for the drawn blocks, the locked limits, and `pending` |
 | `tests/` | pytest tests; `cases/` holds their inputs, `faults/` the planted faults |
-| `doc/` | design review, design failures, the test-mode interface |
+| `doc/` | design review, design failures, the test-mode interface, the datasheet draft with its plots and `datasheet_plots.py` |
 | `crossings/` | configuration for the crossing runs |
 
-The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone.
+The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone. `psrr` (supply rejection), `overload` (recovery from a 20 mV burst at maximum gain) and `hd3_curve` (HD3 and the -40 dBc level against gain) carry no row and run only in `make datasheet`, which also takes 30 mismatch samples of `psrr` at each corner. `make datasheet` takes about 30 minutes on two cores and needs the model's ramp from `make model-ramp`.
