@@ -1,0 +1,182 @@
+# VGA-TGC: dB-linear variable gain amplifier, sky130
+
+Draft. Figures are from the simulation runs named in each table. Places marked **[pending: ...]** wait for the Verilog-A model and the serial test controller.
+
+## Description
+
+The amplifier is the time-gain compensation stage of a wearable ultrasound receiver. It sits between the receive LNA (200 Ω differential source) and the ADC (2 pF sampling load per side) and runs from 1.62 to 1.98 V over 0 to 70 C. Its gain in dB is a straight line in one control voltage `vc`, over more than 40 dB at every corner.
+
+A square-law control stage turns `vc` into two currents Ia and Ib whose ratio approximates an exponential. Two fully differential gain stages follow, each an NMOS source-coupled pair on Ia with diode-connected PMOS loads on a share of Ib, and each with its own current-mode common-mode loop. NMOS source followers drive the ADC. The input, the interstage links and the buffer input are AC-coupled through MIM capacitors with res_high_po bias resistors. A test pin can carry Ia, Ib, I0 or either stage's output common mode, and the stage-1 inputs can be shorted to their bias.
+
+```
+          vga_couple_in     vga_stage        vga_couple     vga_stage2      vga_couple    vga_buffer
+ inp/inn ──┤C├─┬──────[ gm(Ia) / gd(Ib/12) ]──┤C├─┬──[ gm(Ia) / gd(7Ib/32) ]──┤C├─┬──[ NMOS SF ]── outp/outn
+   10 pF       R to vicm1   CMFB, replica       R to vicm2  CMFB, replica       R to vb        2 pF each
+                  │            ▲  ▲                           ▲  ▲
+ t_short ─── vga_test          │  └─────────── Ib/8 ──────────┘  │
+ t_ia ... ─┘   └── atest       └────────────── Ia/8 ─────────────┘
+                        vga_ctrl (M1/M2 square-law pair, 0.36 input scale, inverting amplifier, Vmid replica, limits) ◄── vc
+                        vga_bias (beta multiplier, start-up) ──► I0 = 8 uA
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `inp`, `inn` | input | differential signal input, AC-coupled on chip (10 pF per side) |
+| `outp`, `outn` | output | differential output, source followers, common mode about 0.55 V |
+| `vc` | input | gain control, 0.3 V (minimum gain) to 1.4 V (maximum gain); any level from 0 to vdd is safe |
+| `atest` | analog I/O | test pin, see Test mode |
+| `trst_n` | input | test reset, active low, pulled low on chip |
+| `t_short`, `t_ia`, `t_ib`, `t_i0`, `t_cm1`, `t_cm2` | input | test enables, driven by the test controller **[pending: the controller's pins `tck`, `tdi`, `tld` replace these once `vga_testctl` lands]** |
+
+## Electrical characteristics
+
+All figures are over the five corners: tt (1.8 V, 27 C), ss with high R and C at 1.62 V and 0 or 70 C, and ff with low R and C at 1.98 V and 0 or 70 C. Min and max are the least and greatest over the corners, and typ is tt. The signal is a 2 MHz tone from the 200 Ω source, with 2 pF on each output.
+
+Unless the table says otherwise, each figure comes from one run of `make datasheet` (the script `doc/datasheet_plots.py`, which calls `signoff sim signoff/vga.toml BENCH --corner ... --samples 0` for each bench). In that run `vga_ctrl` and `vga_stage` are extracted from their layouts (capacitance only) and the other cells are schematics with estimated wire loads. The View column says so with "ext.". The script prints the same table with the corner of each extreme.
+
+### Gain and control law
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
+|---|---|---|---|---|---|---|---|---|
+| Gain, maximum | vc = 1.4 V | 51.7 | 54.4 | 54.4 | dB | | `psrr` | ext. |
+| Gain, minimum | vc = 0.3 V | -5.3 | -1.4 | 3.5 | dB | | `hd3_curve` | ext. |
+| Gain span | vc = 0.3 to 1.4 V | 48.2 | 55.8 | 58.6 | dB | `gain_span` (at least 45) | `gain` | ext. |
+| Span within 1.5 dB of the fitted line | | 42.5 | 46.9 | 46.9 | dB | `gain_linear` (at least 40) | `gain` | ext. |
+| Slope of the fitted line | | 49.9 | 63.9 | 76.2 | dB/V | | `gain` | ext. |
+| Width of the fitted window | | 0.65 | 0.78 | 0.89 | V | `gain_window` (at least 0.6) | `gain` | ext. |
+| Fitted window, low end | | 0.30 | 0.33 | 0.40 | V | | `gain` | ext. |
+| Fitted window, high end | | 1.05 | 1.11 | 1.19 | V | | `gain` | ext. |
+| Model gain error over the linear range | | | **[pending: model]** | | dB | `model_agreement` (at most 1) | `model` | model |
+
+### Frequency response, noise and distortion
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
+|---|---|---|---|---|---|---|---|---|
+| Bandwidth (-3 dB) | vc = 1.4 V | 6.28 | 7.36 | 9.30 | MHz | `bandwidth` (at least 5) | `response` | ext. |
+| High-pass corner | vc = 1.4 V | 78 | 98 | 125 | kHz | `hp_corner` (at most 200) | `response` | ext. |
+| Input noise density | 1 MHz, vc = 1.4 V, `.noise` | 9.42 | 10.1 | 11.4 | nV/√Hz | `noise` (at most 12) | `noise` | ext. |
+| HD3 | 200 mVpp out, gain 20 dB | -48.4 | -47.3 | -43.4 | dBc | `hd3` (at most -40) | `hd3` | ext. |
+| Output level for -40 dBc HD3 | vc = 1.4 V | 97 | 113 | 132 | mVpp | | `hd3` | ext. |
+| Model pole and input noise | | | **[pending: model]** | | | | `model` | model |
+
+### Supply
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
+|---|---|---|---|---|---|---|---|---|
+| Supply current | highest over vc = 0 to vdd | 0.41 | 0.52 | 0.70 | mA | `supply_current` (at most 1.1, tt) | `idd` | ext. |
+| Bias current I0 after a 1 us and a 100 us supply ramp | | 6.17 | 8.02 | 11.35 | uA | `bias_startup` (at least 0.5) | `startup` | schematic |
+| PSRR, differential, input-referred | 1 mV on vdd at 2 MHz, vc = 1.4 V, worst of 30 mismatch samples | 36.7 | 42.5 | 48.7 | dB | | `psrr` | ext. |
+| PSRR, differential, output-referred | as above | -17.2 | -12.5 | -3.5 | dB | | `psrr` | ext. |
+| PSRR, differential, input-referred | vc = 0.85 V, worst of 30 samples | 43.9 | 47.4 | 52.5 | dB | | `psrr` | ext. |
+| PSRR, common mode, output-referred | vc = 1.4 V | 1.2 | 1.5 | 1.8 | dB | | `psrr` | ext. |
+| PSRR, common mode, output-referred | vc = 0.85 V | 2.6 | 3.9 | 5.6 | dB | | `psrr` | ext. |
+
+The bias current's start-up bench simulates `vga_bias` alone, which is a schematic.
+
+### Time-gain operation
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
+|---|---|---|---|---|---|---|---|---|
+| Envelope span over a ramp | vc 0.3 to 1.4 V in 30 us, 30 mV peak at the top | 46.7 | 54.6 | 59.1 | dB | `function`, `function_tt` (at least 40) | `tgc` | ext. |
+| Ramp envelope, worst distance from a line | | 1.32 | 1.39 | 1.47 | dB | | `tgc` | ext. |
+| Reset recovery, envelope and baseline | vc 1.4 to 0.3 V in 0.1 us, 20 mV burst from the step | 4.7 | 6.2 | 9.2 | us | | `tgc` | ext. |
+| Reset recovery, envelope alone within 1 dB | as above | 0.7 | 1.2 | 1.2 | us | | `tgc` | ext. |
+| Baseline shift 1 us after the reset | as above | -46.1 | -31.0 | -30.5 | mV | | `tgc` | ext. |
+| Overload recovery, envelope and baseline | 20 mV burst of 2 us at vc = 1.4 V, 30 mV tone after it | 13.2 | 16.7 | 18.7 | us | | `overload` | ext. |
+| Overload recovery, envelope alone within 1 dB | as above | 4.2 | 5.7 | 6.7 | us | | `overload` | ext. |
+| Baseline shift 1 us after the burst | as above | 184 | 355 | 434 | mV | | `overload` | ext. |
+
+### Loops
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
+|---|---|---|---|---|---|---|---|---|
+| CMFB phase margin, stage 1 | worst of vc = 0.3 V, the centre and 1.4 V, H started at each rail | 54.1 | 57.1 | 62.4 | deg | `cmfb1_phase_margin` (at least 45) | `cmfb` | ext. |
+| CMFB phase margin, stage 2 | as above | 67.3 | 68.8 | 72.0 | deg | `cmfb2_phase_margin` (at least 45) | `cmfb` | ext. |
+| Control amplifier phase margin | worst of vc = 0, 0.3 V, the centre, 1.4 V and vdd | 61.8 | 65.0 | 68.2 | deg | `ctrl_amp_phase_margin` (at least 45) | `ctrlamp` | ext. |
+| Control amplifier recovery from a step | | 0.34 | 0.43 | 0.52 | us | | `ctrlamp` | ext. |
+
+The start-up and loop figures come from separate `signoff sim signoff/vga.toml BENCH --corner ... --samples 0` runs of `startup`, `ctrlamp` and `cmfb` at the five corners, which `make datasheet` does not make. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
+
+The mismatch rows (`mismatch_yield`, `hd3_mismatch`) and the stretch row `gain_drift` were not rerun for this draft. They are judged by `signoff run signoff/vga.toml` in CI.
+
+## Control law
+
+The control voltage reaches the square-law pair M1/M2 scaled by 0.36 about the law's centre, through matched res_high_po resistors around an inverting amplifier that holds the two control gates symmetric about Vmid, the gate voltage of a diode-connected replica. The branch currents follow Ia = I0 (1 + k (1 + x)^2) and Ib = I0 (1 + k (1 - x)^2) with k = 3, a mirror ratio, and x the scaled control input over u = sqrt(2 k I0c / K1). Each stage's gain is gm of its pair at Ia/2 over gm of its loads at their share of Ib. The pair runs in weak to moderate inversion and the loads in moderate to strong inversion, so the chain is steeper than sqrt(Ia/Ib) and bends at both ends. Each branch is limited near 1.45 times its x = 1 current, so `vc` anywhere from 0 to vdd keeps the gain monotonic and the supply current bounded.
+
+The curves cross near vc = 0.8 V, where the five corners give 28.4 to 28.8 dB. The slope falls from 76 dB/V at ss 1.62 V 0 C to 50 dB/V at ff 1.98 V 70 C, because u follows I0 and mobility. Inside its fitted window the gain stays within ±1.5 dB of the line, with the S-shaped error of the figure below. The bend at the top of the law is partly the input coupling's divider (see Application notes).
+
+![Gain against vc at the five corners](datasheet_gain.png)
+
+![Gain error from the fitted line](datasheet_gain_error.png)
+
+![Input noise against frequency](datasheet_noise.png)
+
+## Test mode
+
+A 4-bit code selects what `atest` carries and whether the stage-1 inputs are shorted to `vicm1`. Each route is a transmission gate, and an unselected current copy is off at its gate. Currents are read as sinks with `atest` held at 0.4 V, and the common-mode levels with a high-impedance meter.
+
+| Code [2:0] | `atest` carries |
+|---|---|
+| 0, 6, 7 | nothing (normal operation) |
+| 1 | Ia/4 copy |
+| 2 | Ib/4 copy |
+| 3 | I0 copy |
+| 4 | stage-1 output common mode |
+| 5 | stage-2 output common mode |
+
+Bit 3 shorts the stage-1 gate nodes to `vicm1`. The code is shifted in on `tdi`, bit 3 first, at each rising edge of `tck` while `tld` is low, and is loaded to the output register at a rising edge with `tld` high. `trst_n` clears both registers and is pulled low on chip, so the amplifier powers up in normal operation. The test-mode note gives an example sequence.
+
+**[pending: controller figures, from `ctrl_tb` (failures), `ctrl_reset` (unknown outputs), `ctrl_flow` (route violations, slack at the slow and fast corners at 50 MHz) and `testmode_logic` (route errors on transistors)]**
+
+## Layout and area
+
+| Cell | Size | Area | State |
+|---|---|---|---|
+| `vga_ctrl` | 140.3 x 131.2 um | 18,400 um² | drawn, DRC and LVS clean in its own configuration |
+| `vga_stage` | 138.2 x 80.8 um | 11,200 um² | drawn, DRC and LVS clean in its own configuration |
+| `vga_couple_in` | | 9,800 um² of MIM | schematic |
+| two `vga_couple` | | 4,100 um² of MIM | schematic |
+| `vga_stage2`, `vga_buffer`, `vga_bias`, `vga_test` | | | schematic |
+
+The sizes are the bounding boxes of `build/gds/vga_ctrl.gds` and `build/gds/vga_stage.gds` from `make layout`. The whole macro's area is not known until the remaining cells are drawn. M1, M2 and the Vmid replica are one common-centroid row with end dummies, and the stage pair is interleaved ABBA with end dummies. The pictures are made by `layout/png.py` (`make plots`).
+
+![vga_ctrl layout](vga_ctrl_layout.png)
+
+![vga_stage layout](vga_stage_layout.png)
+
+## Application notes
+
+### Output level against gain
+
+The figure below comes from the `hd3_curve` bench, which sets 25 to 400 mVpp at the output from the small-signal gain at six control voltages (0.3 to 1.4 V) and takes HD3 from an FFT. HD3 at 200 mVpp is under -40 dBc only near 20 dB of gain (-43 to -55 dBc there). Above about 30 dB the stage-2 loads limit the swing, and the -40 dBc level is 97 to 132 mVpp at maximum gain. Below about 10 dB the limit is at the input instead. At minimum gain -40 dBc is reached with 35 to 42 mVpp differential at the input at four corners, and below 44 mVpp at ss 1.62 V 0 C, where the lowest level tried (24 mVpp out) already exceeds it. The system should keep echoes at maximum gain below 100 mVpp at the output, and strong near-field echoes at minimum gain below about 35 mVpp at the input.
+
+![HD3 and the -40 dBc output level against gain](datasheet_hd3.png)
+
+### Time-gain ramp
+
+The `tgc` bench ramps `vc` from 0.3 to 1.4 V in 30 us with a constant 2 MHz input set for 30 mV peak at maximum gain. The output envelope spans 46.7 to 59.1 dB over the corners and stays within 1.5 dB of a line in `vc`. The left panel is reserved for the model's 100 us ramp with echoes at several depths.
+
+**[pending: model ramp over the full 100 us receive window, from `make model-ramp` (build/model/ramp.txt); its envelope span and linearity]**
+
+![Time-gain ramp, model and transistors](datasheet_ramp.png)
+
+### Input coupling loss
+
+The 10 pF input coupling forms a divider with the stage-1 input capacitance, which includes the Miller capacitance of the 250/1 pair and grows with gain. The `hd3_curve` bench measures the loss from the pins to the stage-1 gates at 2 MHz. It is 0.92 to 1.21 dB at vc = 0.3 V and 2.87 to 3.96 dB at vc = 1.4 V. At tt that is a stage-1 input of about 1.3 pF at minimum gain and 4.8 pF at maximum gain. The loss is part of every gain figure above, and it takes 1.9 to 2.8 dB more at the top of the law than at the bottom, which flattens the top.
+
+### Recovery after a gain reset
+
+When `vc` returns from maximum to minimum gain, the envelope of a following tone is within 1 dB after 0.7 to 1.2 us, but the output's baseline (the mean over each tone period) is displaced for longer. In the `tgc` reset case the burst starts with the fall of `vc` (0.1 us), so its first 100 ns pass at high gain, overload the stages and charge both interstage couplings differentially. One microsecond after the step the output sits 30.5 to 46.1 mV off its settled level, against a settled tone of 10.7 to 29.5 mV peak, and the shift decays with the interstage couplings' time constant (2 pF with 1 Mohm, about 2 us). The output is within 1 dB and its baseline within a tenth of the tone after 4.7 to 9.2 us, the slowest at ss 1.62 V 0 C.
+
+The reset alone moves the baseline much less. With the same step and no input at tt, the differential baseline moves by 0.2 mV. With the burst starting 0.5 us after the step, once `vc` has settled, it is 0.8 mV at 0.75 us. Mismatch adds a step of each stage's output offset at the reset, which passes the couplings in the same way: three mismatch samples at tt with no input gave 4.2, 1.2 and -9.9 mV at 1 us. These three checks were made with scratch decks derived from the `tgc` reset case and are not benches of the project. In a system, the gain should be reset before the transmit pulse rather than with it, and the ADC range should allow for a few mV of baseline shift after each reset.
+
+### Recovery from overload
+
+The `overload` bench holds `vc` at 1.4 V, sends a 20 mV (peak, differential) burst of 2 us, which drives the output into hard limiting, and follows it with a tone that gives 30 mV peak at the output. The envelope returns within 1 dB 4.2 to 6.7 us after the burst. The baseline swings by 184 to 434 mV at 1 us, then reverses and decays with a time constant of 3.3 to 3.6 us (tt and ss 1.62 V 0 C), and is within a tenth of the tone (3 mV) after 13.2 to 18.7 us. Echoes arriving in that time ride on a moving baseline, which an ADC sees as lost range.
+
+### Supply rejection
+
+The `psrr` bench puts 1 mV at 2 MHz on `vdd` and reads the differential and the common-mode output at vc = 1.4 and 0.85 V. A perfectly matched amplifier rejects supply ripple differentially by 74 to 77 dB referred to the input (the remaining asymmetry is that of the extracted layouts). Mismatch sets the real figure. Over 30 seeded mismatch samples at each corner (`signoff sim ... --samples 30`) the worst sample gives 36.7 to 48.7 dB referred to the input at maximum gain, which is up to 7.2 mV of differential output for 1 mV of ripple (-17.2 dB referred to the output), and 43.9 to 52.5 dB at vc = 0.85 V. The output common mode follows the supply almost one to one (1.2 to 1.8 dB of rejection at maximum gain), since the source followers and the PMOS loads are referred to `vdd`. The ADC's own common-mode rejection must take that ripple out, and the supply should be filtered to well under 1 mV in the signal band.
