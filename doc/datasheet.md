@@ -62,6 +62,8 @@ Unless the table says otherwise, each figure comes from one run of `make datashe
 | Output level for -40 dBc HD3 | vc = 1.4 V | 97 | 113 | 132 | mVpp | | `hd3` | ext. |
 | Model pole and input noise | | | **[pending: model]** | | | | `model` | model |
 
+![Input noise against frequency](datasheet_noise.png)
+
 ### Supply
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
@@ -111,8 +113,6 @@ The curves cross near vc = 0.8 V, where the five corners give 28.4 to 28.8 dB. T
 ![Gain against vc at the five corners](datasheet_gain.png)
 
 ![Gain error from the fitted line](datasheet_gain_error.png)
-
-![Input noise against frequency](datasheet_noise.png)
 
 ## Test mode
 
