@@ -1,4 +1,5 @@
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,7 @@ CORNERS = ["tt", "ss_1v62_0c", "ss_1v62_70c", "ff_1v98_0c", "ff_1v98_70c"]
 BENCHES = ["gain", "response", "noise", "hd3", "hd3_curve", "idd", "tgc", "psrr", "overload"]
 MISMATCH_BENCH = "psrr"
 MISMATCH_SAMPLES = 30
-JOBS = 2
+JOBS = os.cpu_count() or 2
 MODEL_RAMP = Path("build/model/ramp.txt")
 OUTPUT = Path("doc")
 TABLE = Path("build/datasheet/figures.md")

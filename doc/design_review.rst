@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added S1 and S2, and a review of the first transistor-level cut added R17 to R24. The revised control stage was then reviewed again before it was drawn (T1 to T5, below). The table keeps each finding, its severity, what was done, and the run that covers it now. Figures come from ``signoff run signoff/vga.toml`` with ``vga_ctrl`` and ``vga_stage`` extracted from their layouts and the other cells as schematics, unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added S1 and S2, and a review of the first transistor-level cut added R17 to R24. The revised control stage was then reviewed again before it was drawn (T1 to T5, below), and the drawn core with the plan for the model, the controller and the datasheet after that (R25 to R28 and P1 to P5, below). The table keeps each finding, its severity, what was done, and the run that covers it now. Figures come from ``signoff run signoff/vga.toml`` with ``vga_ctrl`` and ``vga_stage`` extracted from their layouts and the other cells as schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - A model built on the Ia/Ib law is 7 to 13 dB off the transistors.
      - Serious
-     - The model's stage gain will be gm_pair(Ia/2)/gm_load(load current) with the EKV interpolation.
-     - Not yet built (model bench, ``model_agreement`` row).
+     - The model's stage gain is gm_pair(Ia/2)/gm_load(load current) with the EKV interpolation, and the law is fitted to the block (P2).
+     - ``model`` bench and ``model_agreement`` row, 0.17 to 0.25 dB over the corners.
    * - R3
      - M1 at an overdrive of 2u had no drain headroom under its PMOS mirror diode.
      - Serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A gain reset starved the stage-2 tail for several microseconds.
      - Serious
      - Interstage couplings of 2 pF and 1 Mohm (about 2.4 us); vicm from a replica at the actual Ia.
-     - ``tgc`` bench reset-and-burst case, ``recovery_us``: 0.7 to 1.2 us over the corners (see R24).
+     - ``tgc`` bench reset-and-burst case: the envelope settles within 1 dB in 0.7 to 1.2 us (``envelope_recovery_us``), and with the output baseline counted (R28) in 4.7 to 9.2 us (``recovery_us``).
    * - R7
      - Load headroom at minimum gain and HD3 at the 20 dB point could not both hold at ss 1.62 V 0 C.
      - Serious
@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Gain-reset recovery took 7.7 us at ss 1.62 V 0 C against a 5 us target.
      - Minor
      - The stage-2 vicm replica tail at 1/5 brought it to 4.7 us with the earlier control stage. With the scaled control stage the control amplifier no longer rails at vc = 0.3 V.
-     - ``tgc`` bench, ``recovery_us`` 0.7 to 1.2 us over the corners, extracted. The bench resolves one tone period (0.5 us).
+     - ``tgc`` bench, ``envelope_recovery_us`` 0.7 to 1.2 us over the corners, extracted. The bench resolves one tone period (0.5 us). With the baseline counted (R28) the target is missed at three corners and stays in the pending list.
    * - S1
      - u and the mirror diodes sized at ss 1.62 V 0 C with high resistors; with low resistors I0 rises and M1 could lose saturation.
      - Serious
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The bit order of the serial test code was not defined, so a tester and a controller could disagree.
      - Serious
      - Bit 3 is shifted in first, with an example sequence in the test-mode note.
-     - Not yet built (controller and its bench).
+     - ``ctrl_tb`` drives the pins in that order and holds its own reference (``ctrl_bench`` row, 0 failures in 8602 checks). Planted fault ``ctrl_lsb_first`` (least significant bit first) is caught by it.
 
 Review of the revised control stage
 -----------------------------------
@@ -184,6 +184,67 @@ The scaled control stage was reviewed before it was drawn, by a reviewer who had
      - Read of the netlist.
 
 Headroom, the branch limits (1.39 to 1.47 times the x = 1 current, under 0.001 dB of bend inside x = +-1), start-up from the rails and the offset budget held in the review. The reviewer did not check noise, HD3, layout, mismatch of the loop margins, or the test folds. In one initial-condition transient the bench ammeter on I0 read 5.0 to 5.5 uA while the nodes matched the 6.18 uA operating point; this was not looked into further.
+
+Review of the drawn core and of the plan for the model, controller and datasheet
+---------------------------------------------------------------------------------
+
+The drawn core was read as layout scripts, extracted netlists and the figures of a clean-clone CI run. The plan's sections for the model, the test controller, the planted faults and the datasheet were then reviewed, before they were built, by a reviewer who had no part in them and had only the specification, the plan and the built design. The reviewer ran short schematic simulations and small Icarus and ``d_cosim`` tests, nothing extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25
+     - A clean-clone ``.ci/run`` took 53 minutes on 8 cores of a slower machine (384 CPU-minutes), where the README stated 16 minutes. The 111-point gain sweep, with a fresh operating point at every point, took about half of it over its 65 runs.
+     - Serious
+     - Each bench sized to the points that its figure needs. ``gain`` sweeps 23 points in 50 mV steps and fits its line on a 10 mV shape-preserving cubic interpolation (``vgameas.interp``). At ss 1.62 V 0 C this gives the same span (58.609 dB), linear span (46.687 dB) and window (0.40 to 1.05 V) as the 111-point sweep, and at ff 1.98 V 70 C the 111-point record resampled the same way moves the linear span by 0.001 dB. ``hd3`` and ``hd3_mc`` find 20 dB by regula falsi in five to seven AC points instead of a 23-point sweep (ss 1.62 V 0 C: vc 0.69877 to 0.69884 V, HD3 -43.392 to -43.380 dBc). ``ctrl_block`` sweeps in 10 mV steps (M1 margin at tt 416.97 to 416.93 mV), and ``ctrlamp`` finds the law's centre with a 10 mV sweep over the control range (identical margins). No corner, sample or row was dropped.
+     - Clean-clone ``.ci/run`` of commit 6a4ad89 with an empty HOME on this 8-core machine: 10 min 4 s, with the model, the law rows, the controller's benches and flow and the co-simulation added. The CI of the last landing before them took 15 min 29 s.
+   * - R26
+     - ``vga_couple_in`` said its 10 pF is eight times the stage-1 Miller input, which is 1.1 pF at vc = 0.4 V and 3.9 pF at 1.4 V.
+     - Minor
+     - Comment corrected. The divider's loss, measured from the pins to the stage-1 gates, is 0.92 to 1.21 dB at vc = 0.3 V and 2.87 to 3.96 dB at 1.4 V over the corners, more than the 2 dB estimated, and the datasheet states it. The model carries it (P1).
+     - ``hd3_curve`` bench (``input_loss_db``) at the five corners in ``make datasheet``.
+   * - R27
+     - ``stage_cell`` left the stage outputs unloaded behind an ideal 20 pF and 1 Mohm input, and ``ctrl_cell`` loaded the Ia and Ib copies with 4/1 diodes.
+     - Minor
+     - ``stage_cell`` drives the stage from the 200 ohm source through ``vga_couple_in`` and loads it with ``vga_couple``, ``vga_stage2``, the buffer coupling, ``vga_buffer`` and 2 pF, and reads the gain from the stage's own gates. ``ctrl_cell``, ``ctrl_block`` and ``ctrlamp`` load the copies with the stage input diodes as drawn (four 2/2 fingers).
+     - ``stage_gain`` in ``signoff/vga_stage.toml``: 33.3 to 34.5 dB over the corners (at least 26). ``ctrl_law_span`` in ``signoff/vga_ctrl.toml``: 39.8 to 44.0 dB (at least 30). ``ctrl_headroom`` 261 mV and ``ctrl_amp_tail_headroom`` 78 mV worst. All from the CI run of R25.
+   * - R28
+     - One microsecond after a gain reset the differential output sat 25 to 34 mV off zero for 2 to 3 us, while ``recovery_us`` counted the tone's envelope alone.
+     - Serious
+     - ``recovery_us`` now runs until the envelope is within 1 dB and the per-period mean within a tenth of the settled tone. The shift is set by the burst that starts with the fall of vc: its first 100 ns pass at high gain, limit the stages and charge both interstage couplings differentially, which then decay with 2 to 2.4 us. Without the tone the shift is 0.2 mV with matched devices and 1.2 to 9.9 mV in three mismatch samples at tt. The circuit was not changed; the datasheet advises resetting the gain before the transmit pulse.
+     - ``tgc`` in the CI run of R25: ``recovery_us`` 4.7 to 9.2 us (9.2 at ss 1.62 V 0 C), ``envelope_recovery_us`` 0.7 to 1.2 us, ``baseline_1us_mv`` -30.5 to -46.1 mV. The 5 us target is missed at tt and at ss 1.62 V (0 and 70 C) and stays in the pending list. ``tests/test_tgc.py``.
+   * - P1
+     - A model whose couplings are pure high-passes reads 1.6 to 3.8 dB high, because each coupling drives the next pair's Cgs + Cgd (1 + A).
+     - Serious
+     - Each model stage carries Cgs to ground and Cgd to the output as ``ddt`` terms, taken from the stage's own input admittance (slope Cgd, intercept Cgs + Cgd) with the stage loaded by its next stage. Stage 1: Cgs 1.01 to 1.08 pF, Cgd 75 to 79 fF.
+     - ``model`` bench and ``model_agreement`` row in the CI run of R25: 0.17 to 0.25 dB over the corners (design target 0.5 dB). At tt the model's bandwidth reads 7.64 MHz against 7.36 MHz and its input noise 10.17 against 10.12 nV/rtHz.
+   * - P2
+     - The law's constants read at their physical meaning miss Ia/Ib by 1.5 dB.
+     - Serious
+     - The ``law`` and ``model`` benches fit the EKV charge law with a mobility-reduction term to the port currents of the extracted ``vga_ctrl``, over the control range. k is printed as fitted (2.82 to 2.88), never the mirror ratio.
+     - ``law`` bench rows in the CI run of R25: k 2.82 to 2.88, fit error 0.015 to 0.021 dB. ``tests/test_lawfit.py``.
+   * - P3
+     - A slip inside a block that the model characterises moves the model with the transistors, so ``model_agreement`` cannot catch it.
+     - Serious
+     - Bounded project rows on I0, k, u, the law's centre and the fit error, set from the clean design's spread with margin. Planted fault ``bias_copy_half`` (the I0 copy to the control stage at half width) is aimed at ``law_i0``.
+     - Fault run of the CI run of R25: ``bias_copy_half`` caught by ``law_i0`` (3.21 to 5.88 uA against 5.2 to 13.1 uA, outside at four corners).
+   * - P4
+     - Under ``d_cosim`` a reset held low from t = 0 is never seen, and outputs that stay X sit at the bridge's low level, so a controller never reset passes.
+     - Serious
+     - ``testmode_logic`` drives ``trst_n`` high, low and high with real edges through a source resistance before its first check, takes the bridge levels from vdd with the undefined level at vdd/2, and counts any enable between 10 % and 90 % of vdd as a route error. The undriven power-up case stays in ``ctrl_reset`` and ``trst_powerup``.
+     - ``ctrl_routes`` row: 0 route errors at every corner, and ``ctrl_reset`` 0 unknown outputs, in the CI run of R25. ``tests/test_testmode_logic.py``.
+   * - P5
+     - The stock flow's reports hold one worst slack over both corners.
+     - Serious
+     - ``ctrl_flow`` runs OpenSTA on the final database once per corner with that corner's Liberty alone and the same SDC with a 5 % derate, and reads route violations from the detailed-route DRC report. The slow view is ``ss_n40C_1v60`` (1.60 V) and the fast one ``ff_100C_1v95`` (1.95 V), since the kit has no 1.62 V slow or 1.98 V fast view.
+     - ``ctrl_route`` 0 violations, ``ctrl_slack_slow`` 0.91 ns and ``ctrl_slack_fast`` 0.30 ns (both set by hold), in the CI run of R25. ``tests/test_ctrl_flow.py``.
+
 
 Crossings
 ---------

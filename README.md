@@ -20,7 +20,7 @@ Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from the run of `signoff run signoff/vga.toml` that CI makes. In every row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics. No figure is from a model yet.
+Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from a clean-clone run of `.ci/run` on commit 6a4ad89 (its `signoff run signoff/vga.toml`, which ends in SIGNOFF PASS). In every transistor row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics. Model agreement compares the Verilog-A model with those transistors, and the controller rows come from its RTL in Icarus and from its routed layout.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 
 | Control amplifier phase margin | at least 45 deg | 61.8 deg | ff 1.98 V 0 C | met |
 | Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | met |
 | Gain drift 0 to 70 C (stretch) | at most 3 dB | 3.35 dB | ss 1.62 V | missed |
-| Model agreement | at most 1 dB | | | not built |
+| Model agreement over the linear window | at most 1 dB | 0.25 dB | ss 1.62 V 0 C | met |
 | Controller bench failures | 0 | 0 | Icarus | met |
 | Controller outputs unknown after reset | 0 | 0 | Icarus | met |
 | Controller routing violations | 0 | 0 | stock flow | met |
@@ -56,10 +56,15 @@ The project's own rows, from the same run:
 | Ia/4 test route drop at 22 uA | at most 100 mV | 26.8 mV | ss 1.62 V 70 C |
 | Undriven `trst_n` during power-up | at most 0.5 V | 0.45 V | ff 1.98 V 70 C |
 | Route errors, controller RTL driving the amplifier | 0 | 0 | every corner |
+| I0 into the control stage | 5.2 to 13.1 uA | 6.18 to 11.36 uA | ss 1.62 V 0 C, ff 1.98 V 70 C |
+| Fitted k of the law | 2.6 to 3.1 | 2.82 to 2.88 | ff 1.98 V 70 C, ff 1.98 V 0 C |
+| Fitted u of the law | 115 to 255 mV | 135 to 222 mV | ss 1.62 V 0 C, ff 1.98 V 70 C |
+| Fitted centre of the law in `vc` | 0.75 to 0.84 V | 0.778 to 0.810 V | ss 1.62 V 0 C, ff 1.98 V 70 C |
+| Error of the fitted law | at most 0.1 dB | 0.021 dB | tt |
 
-The controller rows and the route-error row were run with `signoff sim` (the controller's benches, and `testmode_logic` at the five corners), not yet in a CI run. The controller is a SystemVerilog RTL (`logic/vga_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow, and `testmode_logic` runs it in Icarus through ngspice's `d_cosim` against the transistors; its interface is in `doc/test_mode.md`.
+The controller is a SystemVerilog RTL (`logic/vga_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow, and `testmode_logic` runs it in Icarus through ngspice's `d_cosim` against the transistors; its interface is in `doc/test_mode.md`.
 
-At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 0.7 to 1.2 us, and the output's baseline is within a tenth of the tone after 4.7 to 9.2 us (`tgc` bench, `recovery_us`). The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target.
+At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 0.7 to 1.2 us, and the output's baseline is within a tenth of the tone after 4.7 to 9.2 us (`tgc` bench, `recovery_us`), so the 5 us target is missed at three corners. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target. The planted faults `cmfb_no_fold` (circuit), `bias_copy_half` (circuit, moves I0 of the model), `pair_dummy_on_outp` (layout) and `ctrl_lsb_first` (logic) are each caught in that run. The datasheet is `doc/datasheet.md`.
 
 ## Layout
 
@@ -84,7 +89,7 @@ make test     # the measurement package's tests
 make datasheet  # the datasheet's curves in doc/ and its table of figures, from runs at the five corners
 ```
 
-`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic, Icarus Verilog with the `d_cosim` shim of ngspice, the stock OpenROAD flow under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`, as the machine provides them, and stops with a plain message if one is missing. On a clean clone with 8 cores it took 16 minutes 16 seconds: the tests 2 s, the layouts and the two block configurations under a minute, and the whole amplifier 15 minutes, most of it the extracted benches and the 30-sample mismatch runs. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, `make ctrl` runs the controller's benches (its Icarus benches and its flow in about a minute, then `testmode_logic` at one corner in 20 to 30 s), and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
+`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml` and `signoff/vga_stage.toml` (each drawn block alone, with DRC, LVS and the planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic, Icarus Verilog with the `d_cosim` shim of ngspice, the stock OpenROAD flow under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`, as the machine provides them, and stops with a plain message if one is missing. On a clean clone of commit 6a4ad89 with an empty HOME, `CI=true bash .ci/run` took 10 minutes 4 seconds on this 8-core machine: the tests 9 s, the layouts and the two block configurations under a minute, and the whole amplifier about 9 minutes (its rows 485 s, the three faults 60 s), most of it the 60 mismatch runs of `gain`, the 30 of `hd3_mc`, the `model` bench and the controller's flow. Each bench takes the points that its figure needs: `gain` sweeps `vc` in 50 mV steps and fits its line on a 10 mV shape-preserving interpolation, which gives the same figures as a 10 mV sweep at ss 1.62 V 0 C. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, `make ctrl` runs the controller's benches (its Icarus benches and its flow in about a minute, then `testmode_logic` at one corner in 20 to 30 s), and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
 
 ## Model
 
@@ -120,4 +125,4 @@ Records too long for transistors run on the model at tt: `make model-ramp` write
 | `doc/` | design review, design failures, the test-mode interface, the datasheet draft with its plots and `datasheet_plots.py` |
 | `crossings/` | configuration for the crossing runs |
 
-The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone. `psrr` (supply rejection), `overload` (recovery from a 20 mV burst at maximum gain) and `hd3_curve` (HD3 and the -40 dBc level against gain) carry no row and run only in `make datasheet`, which also takes 30 mismatch samples of `psrr` at each corner. `make datasheet` takes about 30 minutes on two cores and needs the model's ramp from `make model-ramp`.
+The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone. `psrr` (supply rejection), `overload` (recovery from a 20 mV burst at maximum gain) and `hd3_curve` (HD3 and the -40 dBc level against gain) carry no row and run only in `make datasheet`, which also takes 30 mismatch samples of `psrr` at each corner. `make datasheet` runs its benches on every core (12 minutes 46 seconds on this 8-core machine) and needs the model's ramp from `make model-ramp`.

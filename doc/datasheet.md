@@ -1,6 +1,6 @@
 # VGA-TGC: dB-linear variable gain amplifier, sky130
 
-Draft. Figures are from the simulation runs named in each table. Places marked **[pending: ...]** wait for the Verilog-A model and the serial test controller.
+Figures are from the simulation runs named in each table, all on the circuits and benches of commit 6a4ad89.
 
 ## Description
 
@@ -29,7 +29,9 @@ A square-law control stage turns `vc` into two currents Ia and Ib whose ratio ap
 | `vc` | input | gain control, 0.3 V (minimum gain) to 1.4 V (maximum gain); any level from 0 to vdd is safe |
 | `atest` | analog I/O | test pin, see Test mode |
 | `trst_n` | input | test reset, active low, pulled low on chip |
-| `t_short`, `t_ia`, `t_ib`, `t_i0`, `t_cm1`, `t_cm2` | input | test enables, driven by the test controller **[pending: the controller's pins `tck`, `tdi`, `tld` replace these once `vga_testctl` lands]** |
+| `t_short`, `t_ia`, `t_ib`, `t_i0`, `t_cm1`, `t_cm2` | input | test enables, driven by the outputs of the test controller `vga_testctl` (all low in normal operation) |
+
+The test controller `vga_testctl` is delivered as RTL (`logic/vga_testctl.sv`) for the digital side of the chip. Its pins `tck`, `tdi` and `tld` go to the tester, and its `trst_n` is the macro's `trst_n`.
 
 ## Electrical characteristics
 
@@ -49,7 +51,7 @@ Unless the table says otherwise, each figure comes from one run of `make datashe
 | Width of the fitted window | | 0.65 | 0.78 | 0.89 | V | `gain_window` (at least 0.6) | `gain` | ext. |
 | Fitted window, low end | | 0.30 | 0.33 | 0.40 | V | | `gain` | ext. |
 | Fitted window, high end | | 1.05 | 1.11 | 1.19 | V | | `gain` | ext. |
-| Model gain error over the linear range | | | **[pending: model]** | | dB | `model_agreement` (at most 1) | `model` | model |
+| Model gain error over the linear range | | 0.17 | 0.21 | 0.25 | dB | `model_agreement` (at most 1) | `model`, CI run | model against ext. |
 
 ### Frequency response, noise and distortion
 
@@ -60,7 +62,10 @@ Unless the table says otherwise, each figure comes from one run of `make datashe
 | Input noise density | 1 MHz, vc = 1.4 V, `.noise` | 9.42 | 10.1 | 11.4 | nV/√Hz | `noise` (at most 12) | `noise` | ext. |
 | HD3 | 200 mVpp out, gain 20 dB | -48.4 | -47.3 | -43.4 | dBc | `hd3` (at most -40) | `hd3` | ext. |
 | Output level for -40 dBc HD3 | vc = 1.4 V | 97 | 113 | 132 | mVpp | | `hd3` | ext. |
-| Model pole and input noise | | | **[pending: model]** | | | | `model` | model |
+| Bandwidth, model | vc = 1.4 V | 6.53 | 7.64 | 9.56 | MHz | | `model`, CI run | model |
+| Input noise density, model | 1 MHz, vc = 1.4 V | 9.50 | 10.17 | 11.47 | nV/√Hz | | `model`, CI run | model |
+
+The model reads the bandwidth 3 to 5 % high at every corner and the input noise within 0.7 %. The model figures and the model gain error come from the `model` bench in a clean-clone CI run of `.ci/run` on commit 6a4ad89, which compiles `model/vga.va` with OpenVAF and takes every constant from simulations of single blocks at the same corner.
 
 ![Input noise against frequency](datasheet_noise.png)
 
@@ -100,9 +105,9 @@ The bias current's start-up bench simulates `vga_bias` alone, which is a schemat
 | Control amplifier phase margin | worst of vc = 0, 0.3 V, the centre, 1.4 V and vdd | 61.8 | 65.0 | 68.2 | deg | `ctrl_amp_phase_margin` (at least 45) | `ctrlamp` | ext. |
 | Control amplifier recovery from a step | | 0.34 | 0.43 | 0.52 | us | | `ctrlamp` | ext. |
 
-The start-up and loop figures come from separate `signoff sim signoff/vga.toml BENCH --corner ... --samples 0` runs of `startup`, `ctrlamp` and `cmfb` at the five corners, which `make datasheet` does not make. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
+The start-up and loop figures come from the `startup`, `ctrlamp` and `cmfb` benches of the CI run on commit 6a4ad89, since `make datasheet` does not run them. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
 
-The mismatch rows (`mismatch_yield`, `hd3_mismatch`) and the stretch row `gain_drift` were not rerun for this draft. They are judged by `signoff run signoff/vga.toml` in CI.
+In the CI run on commit 6a4ad89, 30 of 30 mismatch samples held 40 dB within 1.5 dB at ss 1.62 V, 0 and 70 C (`mismatch_yield`), and 30 of 30 held HD3 at -40 dBc at ss 1.62 V 0 C (`hd3_mismatch`). The gain drifts by 2.97 to 3.35 dB from 0 to 70 C at fixed `vc` (`gain_drift`, a stretch limit of 3 dB, missed at two corners).
 
 ## Control law
 
@@ -129,7 +134,18 @@ A 4-bit code selects what `atest` carries and whether the stage-1 inputs are sho
 
 Bit 3 shorts the stage-1 gate nodes to `vicm1`. The code is shifted in on `tdi`, bit 3 first, at each rising edge of `tck` while `tld` is low, and is loaded to the output register at a rising edge with `tld` high. `trst_n` clears both registers and is pulled low on chip, so the amplifier powers up in normal operation. The test-mode note gives an example sequence.
 
-**[pending: controller figures, from `ctrl_tb` (failures), `ctrl_reset` (unknown outputs), `ctrl_flow` (route violations, slack at the slow and fast corners at 50 MHz) and `testmode_logic` (route errors on transistors)]**
+The controller's figures come from the same CI run:
+
+| Parameter | Conditions | Value | Row | Bench |
+|---|---|---|---|---|
+| Self-checking bench failures | all 16 codes, back-to-back loads, `tld` held, reset mid-shift, seeded random sequence | 0 of 8602 checks | `ctrl_bench` | `ctrl_tb` (Icarus) |
+| Outputs unknown after reset | `trst_n` from X or 1, other inputs unknown | 0 | `ctrl_reset` | `ctrl_reset` (Icarus) |
+| Routing violations | stock flow, sky130hd | 0 | `ctrl_route` | `ctrl_flow` |
+| Worst slack, slow Liberty (ss, 1.60 V, -40 C) | `tck` 50 MHz, 5 % derate | 0.91 ns (hold) | `ctrl_slack_slow` | `ctrl_flow` |
+| Worst slack, fast Liberty (ff, 1.95 V, 100 C) | as above | 0.30 ns (hold) | `ctrl_slack_fast` | `ctrl_flow` |
+| Route errors with the RTL driving the transistors | codes 0, 1, 4 and 0, every corner | 0 | `ctrl_routes` | `testmode_logic` (ngspice with `d_cosim`) |
+
+The kit has no slow view at 1.62 V or fast view at 1.98 V, so the nearest views (1.60 V and 1.95 V) are used.
 
 ## Layout and area
 
@@ -157,9 +173,9 @@ The figure below comes from the `hd3_curve` bench, which sets 25 to 400 mVpp at 
 
 ### Time-gain ramp
 
-The `tgc` bench ramps `vc` from 0.3 to 1.4 V in 30 us with a constant 2 MHz input set for 30 mV peak at maximum gain. The output envelope spans 46.7 to 59.1 dB over the corners and stays within 1.5 dB of a line in `vc`. The left panel is reserved for the model's 100 us ramp with echoes at several depths.
+The `tgc` bench ramps `vc` from 0.3 to 1.4 V in 30 us with a constant 2 MHz input set for 30 mV peak at maximum gain. The output envelope spans 46.7 to 59.1 dB over the corners and stays within 1.5 dB of a line in `vc`.
 
-**[pending: model ramp over the full 100 us receive window, from `make model-ramp` (build/model/ramp.txt); its envelope span and linearity]**
+A full receive window is too long for transistors, so it runs on the model at tt (`make model-ramp`, in the `make datasheet` run). `vc` ramps over 100 us and twelve echoes arrive at 6 to 94 us. Their gains span 52.1 dB (1.3 to 53.4 dB), and 43.5 dB of that lies within 1.5 dB of a line at 63.9 dB/V, with a worst deviation of 0.80 dB. The model is linear in the signal, so this record shows the gain law, not compression.
 
 ![Time-gain ramp, model and transistors](datasheet_ramp.png)
 

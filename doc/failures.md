@@ -100,3 +100,27 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 **The startup bench read 5 % low on the fast ramp.** Under the trapezoidal rule the ammeter current kept an offset while the other ramp was still moving. Fix: `option method=gear` in that deck.
 
 **`meas` does not work on a noise analysis.** Fix: the noise bench reads the spectrum at its 1 MHz point by index and prints the frequency it read.
+
+**A bare `>` in a control-language expression is redirection.** The input-short line of the testmode bench compared the two gate levels with `>`, so ngspice wrote an empty file named after the second operand. Fix: `gt`. The printed short resistance did not change (267.9 ohm at tt).
+
+**A scalar made after `ac` vanished with its plot.** The first regula falsi for the 20 dB point kept its bracket in vectors created after each `ac`, and `destroy all` took them away. Fix: the bracket vectors are made before the first analysis and written by index.
+
+## Test controller
+
+**The co-simulation first left the controller in reset.** After the reset pulse the tester held `trst_n` low, so no load reached the registers. Fix: `trst_n` goes high, low and high again with real edges before the first load.
+
+**A first `ctrl_tb` never reset the controller.** `trst_n` started at 0 and was driven 0 again, so there was no falling edge and the outputs stayed X. Fix: the testbench starts `trst_n` high and pulls it low after time 0.
+
+## Model
+
+**The plain EKV law missed the gain by up to 0.32 dB at tt.** Its Ia/Ib ratio was off by 0.09 dB with a slope factor n of 0.64 to 1.04, and the two stages multiply a ratio error by about 3.8 in gain. Fix: EKV with a mobility-reduction term, which fits Ia and Ib within 0.02 dB with n of 1.07 to 1.25 and brings the tt error to 0.21 dB. A square-law fit over 0.3 to 1.37 V was 0.73 dB off in current and was not used.
+
+**A rectangular grid of stage currents put stage 2 where its common-mode loop runs out of trim.** At high Ia with high Ib the output conductance fit was 10 % off. Fix: the grid follows the law, with Ib at 0.7, 1 and 1.4 times its law value, and the stage-2 fit is within 1.0 to 6.6 %.
+
+## Recovery and supply
+
+**The differential output sits 31 to 46 mV off zero 1 us after a gain reset.** In the reset record the burst starts with the fall of vc, so its first 100 ns pass at high gain, limit the stages and charge both interstage couplings differentially; the couplings then decay with 2 to 2.4 us. Without the tone and with matched devices the shift is 0.2 mV, and with mismatch alone 1.2 to 9.9 mV. Not mended in the circuit: the recovery figure now waits for the baseline (4.7 to 9.2 us, against the 5 us target), and the datasheet advises resetting the gain before the transmit pulse.
+
+**After a 20 mV burst at maximum gain the baseline is 184 to 434 mV off 1 us later and settles in 13 to 19 us.** Hard limiting charges the couplings. Not mended; stated in the datasheet.
+
+**Supply rejection under mismatch falls to 36.7 dB referred to the input at ss 1.62 V 0 C.** Mismatch turns ripple on vdd into a differential signal, and the output common mode follows vdd almost one to one. Not mended; stated in the datasheet.
