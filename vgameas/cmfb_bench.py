@@ -1,32 +1,18 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
+from vgameas.spice import SimulationError as RunError
+from vgameas.spice import ngspice
 
 ROOT = Path.cwd()
 STAGES = {"1": ("xs1", "vga_stage"), "2": ("xs2", "vga_stage2")}
 RAIL_MARGIN = 0.1       # H closer than this to a rail counts as railed
 SETTLE_TOLERANCE = 0.02  # volts between the settled H and its operating point
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|singular matrix|timestep too small", log):
-        raise RunError(f"ngspice failed on {deck}")
-    return log
 
 
 def value(log, name):

@@ -10,6 +10,8 @@ from vgameas import stagefit
 from vgameas.data import DataError, print_figure, read_table
 from vgameas.law import print_law
 from vgameas.lawfit import FitError, fit_law
+from vgameas.spice import SimulationError as BenchError
+from vgameas.spice import ngspice
 
 ROOT = Path.cwd()
 FREQUENCY = 2e6
@@ -24,22 +26,7 @@ BUFFER_FREQUENCIES = (2e6, 5e6, 10e6, 20e6, 50e6)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # SIMULATION
-
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|singular matrix|timestep too small", log):
-        raise BenchError(f"ngspice failed on {deck}")
-    return log
-
 
 def tagged(log, tag, count, width):
     """Rows of numbers echoed as 'tag index values...', one for each index below count."""
