@@ -15,9 +15,10 @@ $(VENV)/.done: pyproject.toml
 test: venv
 	$(VENV)/bin/python -m pytest -q
 
-# The gain curve at one corner
-gain: venv layout
+# The gain curve at one corner, and its PNG with the fitted line
+gain: $(VENV)/.plot layout
 	signoff sim $(CONFIG) gain --corner $(CORNER) --samples 0
+	$(VENV)/bin/python -m vgameas.gain_plot build/signoff/vga.sim.gain/spec/gain/$(CORNER) build/gain_$(CORNER).png --label $(CORNER)
 
 # Any bench at one corner: make sim BENCH=response CORNER=ss_1v62_0c
 sim: venv layout

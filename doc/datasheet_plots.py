@@ -47,7 +47,8 @@ ROWS = [
     ("gain", "vc_low", "Fitted window, low end", "V"),
     ("gain", "vc_high", "Fitted window, high end", "V"),
     ("gain", "window_v", "Width of the fitted window", "V"),
-    ("psrr", "gain_max_db", "Gain at vc = 1.4 V", "dB"),
+    ("gain", "gain_max_db", "Gain at vc = 1.4 V", "dB"),
+    ("gain", "gain_min_db", "Gain at vc = 0.3 V", "dB"),
     ("response", "bw_mhz", "Bandwidth at maximum gain", "MHz"),
     ("response", "hp_khz", "High-pass corner at maximum gain", "kHz"),
     ("noise", "en_nv", "Input noise at 1 MHz, maximum gain", "nV/rtHz"),
@@ -73,7 +74,6 @@ ROWS = [
     ("psrr", "psrr_cm_in_mid_db", "PSRR common mode, input-referred, vc = 0.85 V", "dB"),
 ]
 CURVE_ROWS = [
-    ("gain_db", 0, "Gain at vc = 0.3 V"),
     ("input_loss_db", 0, "Input coupling loss at vc = 0.3 V"),
     ("input_loss_db", -1, "Input coupling loss at vc = 1.4 V"),
 ]

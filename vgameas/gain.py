@@ -1,11 +1,13 @@
 import numpy as np
 
-from vgameas.data import print_figure, read_table, run_file
+from vgameas.data import DataError, print_figure, read_table, run_file
 from vgameas.interp import pchip
 from vgameas.linefit import linear_span, total_span
 
 LINEAR_SPAN_DB = 40  # span that linear_ok asks for
 FIT_STEP_V = 0.01  # grid of the line fit
+VC_MIN, VC_MAX = 0.3, 1.4  # ends of the control range
+FIXED_VC = {"gain_0v6_db": 0.6, "gain_0v8_db": 0.8, "gain_1v0_db": 1.0}  # gain at fixed vc, for spread and drift
 
 
 def fit_grid(vc, gain_db, step=FIT_STEP_V):
@@ -21,8 +23,22 @@ def fit_grid(vc, gain_db, step=FIT_STEP_V):
     return grid, pchip(vc, gain_db, grid)
 
 
+def gain_at(vc, gain_db, point):
+    """Gain at a swept point of vc; the sweep must hold it."""
+    match = np.abs(vc - point) < 1e-3
+    if not np.any(match):
+        raise DataError(f"the sweep has no point at vc = {point} V")
+    return float(gain_db[np.argmax(match)])
+
+
+def end_gains(vc, gain_db):
+    """Gain at the ends of the control range."""
+    return gain_at(vc, gain_db, VC_MIN), gain_at(vc, gain_db, VC_MAX)
+
+
 def main():
     vc, gain_db = read_table(run_file("gain.txt"), ["vc", "gain_db"])
+    gain_min_db, gain_max_db = end_gains(vc, gain_db)
     grid, fine_db = fit_grid(vc, gain_db)
     fit = linear_span(grid, fine_db)
 
@@ -33,6 +49,10 @@ def main():
     print_figure("vc_low", fit.vc_low)
     print_figure("vc_high", fit.vc_high)
     print_figure("window_v", fit.vc_high - fit.vc_low)
+    print_figure("gain_min_db", gain_min_db)
+    print_figure("gain_max_db", gain_max_db)
+    for name, point in FIXED_VC.items():
+        print_figure(name, gain_at(vc, gain_db, point))
 
 
 if __name__ == "__main__":
