@@ -97,3 +97,22 @@ def test_law_post_fails_without_a_temperature(run_post, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     process = run_post("law", CASES / "law")
     assert process.returncode != 0
+
+
+@pytest.mark.parametrize(
+    "folder, u_pct, vc0_mv",
+    [("law_temp", 3.0, 10.0), ("law_temp_falling", -2.0, -5.0)],
+)
+def test_law_drift_from_0_to_70_c(run_post, folder, u_pct, vc0_mv):
+    process = run_post("law", CASES / folder, "--temperatures")
+    assert process.returncode == 0, process.stderr
+    figures = parse_figures(process.stdout)
+    assert figures["law_u_drift_pct"] == pytest.approx(u_pct, abs=0.05)
+    assert figures["law_vc0_drift_mv"] == pytest.approx(vc0_mv, abs=0.2)
+    assert figures["law_u_0c_mv"] == pytest.approx(170, rel=1e-2)
+
+
+def test_law_drift_needs_both_temperatures(run_post):
+    process = run_post("law", CASES / "law_temp_half", "--temperatures")
+    assert process.returncode != 0
+    assert "law_u_drift_pct" not in process.stdout

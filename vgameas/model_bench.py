@@ -153,8 +153,14 @@ def stage_circuit(cell):
 
 def law(corner):
     """I0 and the law fitted to the vga_ctrl copies, from the law bench's own deck."""
-    lines = (ROOT / "benches" / "law.sp").read_text().splitlines()
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    lines = []
+    for line in (ROOT / "benches" / "law.sp").read_text().splitlines()[1:]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            lines += (ROOT / "benches" / words[1]).read_text().splitlines()
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    body = "\n".join(lines)
     log = ngspice(corner.folder, "law", corner.deck("control law", body))
     vc, ia, ib = read_table(corner.folder / "law.txt", ["vc", "ia", "ib"])
     return value(log, "i0_ua"), fit_law(vc, ia, ib, corner.temp), (vc, ia, ib)

@@ -196,6 +196,13 @@ def main():
     lines[60] = lines[60].split()[0] + " 1.0e-06 x\n"
     garbled.write_text("".join(lines))
 
+    # The law at 0 and 70 C: u 3 % wider and the centre 10 mV higher when hot, and the reverse
+    write(HERE / "law_temp" / "law_0c.txt", law_sweep(0.0, 0.17, 0.78))
+    write(HERE / "law_temp" / "law_70c.txt", law_sweep(70.0, 0.17 * 1.03, 0.79))
+    write(HERE / "law_temp_falling" / "law_0c.txt", law_sweep(0.0, 0.17, 0.80))
+    write(HERE / "law_temp_falling" / "law_70c.txt", law_sweep(70.0, 0.17 * 0.98, 0.795))
+    write(HERE / "law_temp_half" / "law_0c.txt", law_sweep(0.0, 0.17, 0.78))
+
     # Model records: four echoes of known gain, and a 1 mV law with a 0.2 dB ripple
     time = np.arange(2001) * 10e-9
     source = np.zeros_like(time)
@@ -217,14 +224,14 @@ LAW = {"i0c": 1.0e-6, "specific": 0.4e-6, "n": 1.2, "u": 0.17, "theta": 0.04, "v
 LAW_TEMP = 27.0
 
 
-def law_sweep():
-    """Ia/8 and Ib/8 of the law in LAW at 27 C, each held below 14 uA."""
+def law_sweep(temp_c=LAW_TEMP, u=LAW["u"], vc0=LAW["vc0"]):
+    """Ia/8 and Ib/8 of the law in LAW, at 27 C unless given, each held below 14 uA."""
     vc = np.round(np.arange(0.0, 1.8001, 0.01), 6)
-    unit = 2 * LAW["n"] * 1.380649e-23 * (LAW_TEMP + 273.15) / 1.602176634e-19
-    x = 0.36 * (vc - LAW["vc0"])
+    unit = 2 * LAW["n"] * 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+    x = 0.36 * (vc - vc0)
     branches = []
     for sign in (1, -1):
-        charge = np.log1p(np.exp((LAW["u"] + sign * x) / unit))
+        charge = np.log1p(np.exp((u + sign * x) / unit))
         current = LAW["i0c"] + LAW["specific"] * charge**2 / (1 + LAW["theta"] * charge)
         branches.append(np.minimum(current, 14e-6))
     return {"vc": vc, "ia": branches[0], "ib": branches[1]}
