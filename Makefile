@@ -38,7 +38,7 @@ DRAWN := vga_ctrl vga_stage
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl
 	mkdir -p build/gds
 	cd build/gds && $(MAGIC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	test -s $@

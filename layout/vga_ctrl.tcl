@@ -1,25 +1,14 @@
-# GEOMETRY HELPERS
+source [file join [file dirname [info script]] lib.tcl]
+
 set pitch 0.7   ;# metal1 tracks and metal2 trunks, 0.4 um wide
-
-proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-proc paint_via {layer x y size} {
-    set h [expr {$size / 2.0}]
-    paint_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
 
 # Vertical metal2 stub from a device terminal to a metal1 track
 proc strap {x y1 y2 {width 0.26}} {
     set h [expr {$width / 2.0}]
     set lo [expr {min($y1, $y2) - 0.18}]
     set hi [expr {max($y1, $y2) + 0.18}]
-    paint_rect m2 [expr {$x - $h}] $lo [expr {$x + $h}] $hi
-    paint_via v1 $x $y2 0.26
+    rect m2 [expr {$x - $h}] $lo [expr {$x + $h}] $hi
+    square v1 $x $y2 0.26
 }
 
 proc add_track {net y x} {
@@ -32,7 +21,7 @@ proc tie_ring {kind x1 y1 x2 y2} {
         set tap psd; set cont psc
     } else {
         set tap nsd; set cont nsc
-        paint_rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+        rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     }
     foreach side [list \
             [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] \
@@ -40,15 +29,15 @@ proc tie_ring {kind x1 y1 x2 y2} {
             [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
             [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
         lassign $side a b c d
-        paint_rect $tap $a $b $c $d
-        paint_rect li $a $b $c $d
+        rect $tap $a $b $c $d
+        rect li $a $b $c $d
     }
-    paint_rect $cont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
-    paint_rect $cont [expr {$x1 + 0.165}] [expr {$y2 - 0.335}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
-    paint_rect $cont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
-    paint_rect $cont [expr {$x2 - 0.335}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
-    paint_rect mcon [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
-    paint_rect m1 $x1 $y1 $x2 [expr {$y1 + 0.5}]
+    rect $cont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
+    rect $cont [expr {$x1 + 0.165}] [expr {$y2 - 0.335}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect $cont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x1 + 0.335}] [expr {$y2 - 0.165}]
+    rect $cont [expr {$x2 - 0.335}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    rect mcon [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
+    rect m1 $x1 $y1 $x2 [expr {$y1 + 0.5}]
 }
 
 # Nets of a row: gate and drain nets on tracks above, source-only nets below
@@ -107,10 +96,10 @@ proc mos_row {name kind units} {
         lassign $unit w l s g d
         set dw [expr {$l + 0.58}]
         if {$kind eq "nfet"} {
-            box [on_grid $xd]um [on_grid [expr {$yd - 0.13}]]um [on_grid $xd]um [on_grid [expr {$yd - 0.13}]]um
+            box [g $xd]um [g [expr {$yd - 0.13}]]um [g $xd]um [g [expr {$yd - 0.13}]]um
             set ygate [expr {$yd + $w + 0.275}]
         } else {
-            box [on_grid [expr {$xd - 0.18}]]um [on_grid [expr {$yd - 0.31}]]um [on_grid [expr {$xd - 0.18}]]um [on_grid [expr {$yd - 0.31}]]um
+            box [g [expr {$xd - 0.18}]]um [g [expr {$yd - 0.31}]]um [g [expr {$xd - 0.18}]]um [g [expr {$yd - 0.31}]]um
             set ygate [expr {$yd + $w + 0.32}]
         }
         magic::gencell sky130::sky130_fd_pr__${kind}_01v8 ${name}_$n w $w l $l nf 1 guard 0 \
@@ -120,17 +109,17 @@ proc mos_row {name kind units} {
         set xr [expr {$xd + $dw - 0.145}]
         foreach {x net} [list $xs $s $xr $d] {
             if {$net eq $rail} {
-                paint_rect m1 [expr {$x - 0.115}] $ty($rail) [expr {$x + 0.115}] [expr {$yd + 0.2}]
+                rect m1 [expr {$x - 0.115}] $ty($rail) [expr {$x + 0.115}] [expr {$yd + 0.2}]
             } else {
                 if {$ty($net) > $yd} { set yv [expr {$yd + $w - 0.2}] } else { set yv [expr {$yd + 0.2}] }
-                paint_rect m1 [expr {$x - 0.13}] [expr {$yv - 0.16}] [expr {$x + 0.13}] [expr {$yv + 0.16}]
-                paint_via v1 $x $yv 0.26
+                rect m1 [expr {$x - 0.13}] [expr {$yv - 0.16}] [expr {$x + 0.13}] [expr {$yv + 0.16}]
+                square v1 $x $yv 0.26
                 strap $x $yv $ty($net)
             }
             add_track $net $ty($net) $x
         }
-        paint_rect m1 [expr {$xg - 0.16}] [expr {$ygate - 0.13}] [expr {$xg + 0.16}] [expr {$ygate + 0.13}]
-        paint_via v1 $xg $ygate 0.26
+        rect m1 [expr {$xg - 0.16}] [expr {$ygate - 0.13}] [expr {$xg + 0.16}] [expr {$ygate + 0.13}]
+        square v1 $xg $ygate 0.26
         strap $xg $ygate $ty($g)
         add_track $g $ty($g) $xg
         set xd [expr {$xd + $dw + 0.4}]
@@ -170,7 +159,7 @@ proc bar_block {name bars} {
     set xmax $xb
     foreach bar $bars {
         set y [expr {$yb + $n * 1.75}]
-        box [on_grid $xb]um [on_grid $y]um [on_grid $xb]um [on_grid $y]um
+        box [g $xb]um [g $y]um [g $xb]um [g $y]um
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$n l [lindex $bar 0] guard 0
         select cell ${name}_$n
         clockwise 90
@@ -193,24 +182,24 @@ proc bar_block {name bars} {
         add_track $left $y $xl
         if {$left eq $right} {
             foreach x [list $xl $xr] {
-                paint_rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                paint_via v1 $x $y 0.26
+                rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                square v1 $x $y 0.26
             }
-            paint_rect m2 [expr {$xl - 0.2}] [expr {$y - 0.13}] [expr {$xr + 0.2}] [expr {$y + 0.13}]
+            rect m2 [expr {$xl - 0.2}] [expr {$y - 0.13}] [expr {$xr + 0.2}] [expr {$y + 0.13}]
             continue
         }
-        paint_rect m1 $xr [expr {$y - 0.15}] [expr {$xc($right) + 0.2}] [expr {$y + 0.15}]
-        paint_via v1 $xc($right) $y 0.26
+        rect m1 $xr [expr {$y - 0.15}] [expr {$xc($right) + 0.2}] [expr {$y + 0.15}]
+        square v1 $xc($right) $y 0.26
         lappend rows($right) $y
     }
     foreach net $columns {
         set ys $rows($net)
         if {[info exists ty($net)]} {
             lappend ys $ty($net)
-            paint_via v1 $xc($net) $ty($net) 0.26
+            square v1 $xc($net) $ty($net) 0.26
             add_track $net $ty($net) $xc($net)
         }
-        paint_rect m2 [expr {$xc($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        rect m2 [expr {$xc($net) - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$xc($net) + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     }
     set ycur [expr {$yb + $n * 1.75 + 1.5}]
@@ -241,12 +230,12 @@ proc mim_over {name caps y} {
     set n 0
     foreach cap $caps {
         lassign $cap w l ntop nbottom array
-        box [on_grid $xc]um [on_grid $y]um [on_grid $xc]um [on_grid $y]um
+        box [g $xc]um [g $y]um [g $xc]um [g $y]um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$n w $w l $l nx $array ny $array
 
         # an array is centred on the box, so it is moved to its place
         select cell ${name}_$n
-        move to [on_grid $xc]um [on_grid $y]um
+        move to [g $xc]um [g $y]um
         select cell ${name}_$n
         lassign [box values] bx1 by1 bx2 by2
         select clear
@@ -255,10 +244,10 @@ proc mim_over {name caps y} {
         set column [expr {(($bx2 - $bx1) * 0.005 + 1.2) / $array}]
         for {set k 0} {$k < $array} {incr k} {
             set xt [expr {$bx1 * 0.005 + $k * $column + 2.0}]
-            paint_rect m4 [expr {$xt - 0.5}] [expr {$yl($ntop) - 0.25}] [expr {$xt + 0.5}] [expr {$y + 2.5}]
+            rect m4 [expr {$xt - 0.5}] [expr {$yl($ntop) - 0.25}] [expr {$xt + 0.5}] [expr {$y + 2.5}]
             set xend($ntop) [expr {max($xend($ntop), $xt + 0.5)}]
             set xp [expr {$xt + 3.0}]
-            paint_rect m3 [expr {$xp - 0.5}] [expr {$yl($nbottom) - 0.25}] [expr {$xp + 0.5}] [expr {$y + 2.0}]
+            rect m3 [expr {$xp - 0.5}] [expr {$yl($nbottom) - 0.25}] [expr {$xp + 0.5}] [expr {$y + 2.0}]
             set xend($nbottom) [expr {max($xend($nbottom), $xp + 0.5)}]
         }
         set layer($ntop) m4
@@ -271,14 +260,14 @@ proc mim_over {name caps y} {
     foreach net $order {
         set xt $trunk($net)
         set yn $yl($net)
-        paint_rect $layer($net) [expr {$xt - 0.25}] [expr {$yn - 0.25}] $xend($net) [expr {$yn + 0.25}]
+        rect $layer($net) [expr {$xt - 0.25}] [expr {$yn - 0.25}] $xend($net) [expr {$yn + 0.25}]
         if {$layer($net) eq "m4"} {
-            paint_rect m3 [expr {$xt - 0.25}] [expr {$yn - 0.85}] [expr {$xt + 0.25}] [expr {$yn + 0.25}]
-            paint_via v3 $xt $yn 0.32
-            paint_via v2 $xt [expr {$yn - 0.6}] 0.28
+            rect m3 [expr {$xt - 0.25}] [expr {$yn - 0.85}] [expr {$xt + 0.25}] [expr {$yn + 0.25}]
+            square v3 $xt $yn 0.32
+            square v2 $xt [expr {$yn - 0.6}] 0.28
             lappend reach($net) [expr {$yn - 0.6}]
         } else {
-            paint_via v2 $xt $yn 0.28
+            square v2 $xt $yn 0.28
             lappend reach($net) $yn
         }
     }
@@ -312,17 +301,17 @@ proc draw_tracks {} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         if {[info exists trunk($net)]} {
             set x1 [expr {$trunk($net) - 0.2}]
-            paint_via v1 $trunk($net) $y 0.26
+            square v1 $trunk($net) $y 0.26
             lappend ys($net) $y
         }
-        paint_rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         if {![info exists extent($net)]} { set extent($net) [list m1 [expr {$x2 - 0.3}] $y] }
     }
     foreach net [array names reach] { lappend ys($net) {*}$reach($net) }
     foreach net [array names trunk] {
         set y1 [expr {[tcl::mathfunc::min {*}$ys($net)] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.2}]
-        paint_rect m2 [expr {$trunk($net) - 0.2}] $y1 [expr {$trunk($net) + 0.2}] $y2
+        rect m2 [expr {$trunk($net) - 0.2}] $y1 [expr {$trunk($net) + 0.2}] $y2
         set extent($net) [list m2 $trunk($net) [expr {($y1 + $y2) / 2.0}]]
     }
 }
@@ -330,7 +319,7 @@ proc draw_tracks {} {
 proc label_net {net {index ""}} {
     global extent
     lassign $extent($net) layer x y
-    box [on_grid [expr {$x - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$x + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
+    box [g [expr {$x - 0.05}]]um [g [expr {$y - 0.05}]]um [g [expr {$x + 0.05}]]um [g [expr {$y + 0.05}]]um
     label $net c $layer
     if {$index ne ""} { port make $index }
 }
