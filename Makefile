@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: venv test gain sim ctrl signoff crossings layout plots datasheet clean
+.PHONY: venv test gain sim ctrl signoff crossings law-range layout plots datasheet clean
 
 venv: $(VENV)/.done
 
@@ -66,6 +66,13 @@ crossings: venv layout
 	  for bench in gain hd3 response cmfb ctrl_block ctrlamp startup; do \
 	    signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 | head -n 1; \
 	  done; \
+	done
+
+# The law bench at the five corners and the six crossings, from which the law rows are bounded
+LAW_RANGE := tt ss_1v62_0c ss_1v62_70c ff_1v98_0c ff_1v98_70c $(CROSSINGS) x_sf_1v62_0c x_fs_1v98_70c
+law-range: venv layout
+	for corner in $(LAW_RANGE); do \
+	  signoff sim crossings/vga_crossings.toml law --corner $$corner --samples 0 | head -n 1; \
 	done
 
 clean:

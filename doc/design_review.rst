@@ -246,6 +246,26 @@ The drawn core was read as layout scripts, extracted netlists and the figures of
      - ``ctrl_route`` 0 violations, ``ctrl_slack_slow`` 0.91 ns and ``ctrl_slack_fast`` 0.30 ns (both set by hold), in the CI run of R25. ``tests/test_ctrl_flow.py``.
 
 
+Review of the complete design and of the plan for the later phases
+-------------------------------------------------------------------
+
+The complete design was reviewed against the plan for a temperature-flat law (a PTAT-cancelled bias, scaled stage currents and a centre placed from a reference) and for fast recovery, by a reviewer who had no part in either and had only the specification, the plan and the built design. R29 and R30 are faults of the built design, L1 to L5 faults of the first plan for the later phases, corrected in the plan before any of it was built. L2 and L3 belong to the recovery phase and are not yet covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R29
+     - At the kit's sf 1.62 V 0 C and fs 1.98 V 70 C corners the clean design's fitted centre is 0.731 V and 0.861 V, outside the ``law_centre`` row's 0.75 to 0.84 V, which was set from the five corners' spread alone.
+     - Serious
+     - Every bounded law row is set from the ``law`` bench at the five corners and six crossings (the four of ``make crossings`` and the two skewed corners, ``make law-range``), with margin: I0 6.00 to 11.78 uA in 5.2 to 13.1 uA, k 2.795 to 2.882 in 2.6 to 3.1, u 130.4 to 229.7 mV in 115 to 255 mV, the centre 0.731 to 0.861 V in 0.71 to 0.88 V, the fit error at most 0.021 dB against 0.1 dB. The reason for each bound is written beside the row.
+     - ``make law-range`` on commit 7e59f9a, run outside CI. The law rows in CI at the five corners.
+
 Crossings
 ---------
 

@@ -81,10 +81,10 @@ M1, M2 and the Vmid replica are one common-centroid row with end dummies, the sc
 
 ## Set-up and use
 
-The sign-off command `signoff` must be on the PATH; it is the project's sign-off and is not part of this repository. Only a run that ends in `SIGNOFF PASS` is signed off. Python packages go into a venv under `build/` on first use.
+The sign-off command `signoff` must be on the PATH; it is the project's sign-off and is not part of this repository. Only a run that ends in `SIGNOFF PASS` is signed off. Python packages go into a venv under `build/` on first use. `make gain` prints the gain bench's figures and writes the curve with its fitted line to `build/gain_tt.png` (`make gain CORNER=ss_1v62_0c` for another corner, to `build/gain_ss_1v62_0c.png`).
 
 ```
-make gain     # the main job: the gain curve against vc at tt, with its line fit
+make gain     # the main job: the gain curve against vc at tt, with its line fit, and build/gain_tt.png
 make test     # the measurement package's tests
 make datasheet  # the datasheet's curves in doc/ and its table of figures, from runs at the five corners
 ```
@@ -118,7 +118,7 @@ Records too long for transistors run on the model at tt: `make model-ramp` write
 | `logic/` | the test controller `vga_testctl` in SystemVerilog |
 | `flow/` | the controller's stock-flow configuration, SDC and per-corner timing script |
 | `vgameas/` | measurement code: line fit, HD3 from an FFT, tone envelope, loop gain, the law and stage fits, the model records, and the `cmfb`, `ctrlamp`, `model` and `ctrl_flow` benches |
-| `layout/` | one Magic Tcl script per drawn block, and `png.py` for the pictures |
+| `layout/` | one Magic Tcl script per drawn block on the shared helpers of `lib.tcl` (rows of kit devices, straps, tracks, vias, labels), and `png.py` for the pictures |
 | `model/` | the Verilog-A model and the decks of its long records |
 | `signoff/` | `vga.toml` (cells, benches, faults), `vga_ctrl.toml` and `vga_stage.toml` for the drawn blocks, the locked limits, and `pending` |
 | `tests/` | pytest tests; `cases/` holds their inputs, `faults/` the planted faults |
