@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
+from vgameas.loop import break_net, gates_on, middlebrook, phase_margin, read_injections
 
 CASES = Path(__file__).parent / "cases"
 
@@ -238,3 +238,46 @@ def test_middlebrook_bad_input_fails():
         middlebrook([1, 2], [1], [1, 2])
     with pytest.raises(ValueError, match="zero"):
         middlebrook([0.0, 1.0], [1.0, 1.0], [1.0, 1.0])
+
+
+# INJECTION FILES
+
+def write_injections(folder, freq, v_load, v_drive, i_load):
+    """The two files as wrdata writes them: frequency, then real and imaginary part of each vector."""
+    voltage_rows = np.column_stack([freq, v_load.real, v_load.imag, freq, v_drive.real, v_drive.imag])
+    current_rows = np.column_stack([freq, -i_load.real, -i_load.imag])
+    np.savetxt(folder / "loop_v.txt", voltage_rows)
+    np.savetxt(folder / "loop_i.txt", current_rows)
+    return folder / "loop_v.txt", folder / "loop_i.txt"
+
+
+def test_read_injections_gives_the_loaded_loop(tmp_path):
+    freq = np.logspace(2, 9, 281)
+    forward = two_pole(freq, 1000.0, 1e3, 1e6)
+    load = 1 / (1j * 2 * np.pi * freq * 1e-12)
+    source = 50e3 + 0 * freq
+    read_freq, loop = read_injections(*write_injections(tmp_path, freq, *injections(forward, load, source)))
+    assert np.allclose(read_freq, freq)
+    assert np.allclose(loop, forward * load / (load + source))
+
+
+def test_read_injections_sign_of_current_matters(tmp_path):
+    freq = np.logspace(2, 9, 281)
+    forward = two_pole(freq, 1000.0, 1e3, 1e6)
+    load = 1 / (1j * 2 * np.pi * freq * 1e-12)
+    v_load, v_drive, i_load = injections(forward, load, 50e3 + 0 * freq)
+    _, loop = read_injections(*write_injections(tmp_path, freq, v_load, v_drive, -i_load))
+    assert not np.allclose(loop, forward * load / (load + 50e3), rtol=0.1)
+
+
+def test_read_injections_wrong_shape_fails(tmp_path):
+    np.savetxt(tmp_path / "loop_v.txt", np.ones((5, 6)))
+    np.savetxt(tmp_path / "loop_i.txt", np.ones((4, 3)))
+    with pytest.raises(ValueError, match="wrong shape"):
+        read_injections(tmp_path / "loop_v.txt", tmp_path / "loop_i.txt")
+
+
+def test_read_injections_missing_file_fails(tmp_path):
+    np.savetxt(tmp_path / "loop_v.txt", np.ones((5, 6)))
+    with pytest.raises(OSError):
+        read_injections(tmp_path / "loop_v.txt", tmp_path / "loop_i.txt")

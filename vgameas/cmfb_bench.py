@@ -3,26 +3,15 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
+from vgameas.loop import break_net, gates_on, phase_margin, read_injections
 from vgameas.spice import SimulationError as RunError
+from vgameas.spice import log_value as value
 from vgameas.spice import ngspice
 
 ROOT = Path.cwd()
 STAGES = {"1": ("xs1", "vga_stage"), "2": ("xs2", "vga_stage2")}
 RAIL_MARGIN = 0.1       # H closer than this to a rail counts as railed
 SETTLE_TOLERANCE = 0.02  # volts between the settled H and its operating point
-
-
-def value(log, name):
-    match = re.search(rf"(?m)^{name}[ \t]*=[ \t]*(\S+)", log)
-    if not match:
-        raise RunError(f"no value {name} in the log")
-    try:
-        return float(match[1])
-    except ValueError:
-        raise RunError(f"{name} = {match[1]} is not a number") from None
 
 
 def fixture(top_name, extra_port=""):
@@ -88,14 +77,10 @@ def loop_gain(folder, vc, stage, tag):
     text += f"alter @v.{source}.vbreak[acmag] = 0\nalter @i.{source}.ibreak[acmag] = 1\nac dec 40 1e2 1e9\n"
     text += f"wrdata loop_i.txt i(v.{source}.vbreak)\n.endc\n.end\n"
     ngspice(folder, f"loop{stage}_{tag}", text)
-    voltages = np.loadtxt(folder / "loop_v.txt", ndmin=2)
-    currents = np.loadtxt(folder / "loop_i.txt", ndmin=2)
-    if voltages.shape[1] != 6 or currents.shape[1] != 3 or voltages.shape[0] != currents.shape[0]:
-        raise RunError("the injection files have the wrong shape")
-    load = voltages[:, 1] + 1j * voltages[:, 2]
-    drive = voltages[:, 4] + 1j * voltages[:, 5]
-    into_load = -(currents[:, 1] + 1j * currents[:, 2])
-    return phase_margin(voltages[:, 0], middlebrook(load, drive, into_load))
+    try:
+        return phase_margin(*read_injections(folder / "loop_v.txt", folder / "loop_i.txt"))
+    except ValueError as error:
+        raise RunError(str(error)) from None
 
 
 def main():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vgameas.loop import break_net, gates_on, middlebrook, phase_margin
+from vgameas.loop import break_net, gates_on, phase_margin, read_injections
 
 CELL = "vga_ctrl"
 OUTPUT = "vc_inv"
@@ -136,14 +136,8 @@ set num_threads=1
     results = []
     for index, vc in enumerate(points):
         node = {probe: need(values, f"{probe}_{index}", name) for probe in probes}
-        voltages = np.loadtxt(Path(folder) / f"{name}_{index}_v.txt", ndmin=2)
-        currents = np.loadtxt(Path(folder) / f"{name}_{index}_i.txt", ndmin=2)
-        if voltages.shape[1] != 6 or currents.shape[1] != 3 or voltages.shape[0] != currents.shape[0]:
-            raise BenchError(f"{name}_{index} injection files have the wrong shape")
-        load = voltages[:, 1] + 1j * voltages[:, 2]
-        drive = voltages[:, 4] + 1j * voltages[:, 5]
-        into_load = -(currents[:, 1] + 1j * currents[:, 2])
-        results.append((vc, node, voltages[:, 0], middlebrook(load, drive, into_load)))
+        freq, gain = read_injections(Path(folder) / f"{name}_{index}_v.txt", Path(folder) / f"{name}_{index}_i.txt")
+        results.append((vc, node, freq, gain))
     return results
 
 

@@ -200,3 +200,19 @@ def middlebrook(v_load, v_drive, i_load):
     voltage_ratio = -v_drive / v_load
     current_ratio = -(i_load - 1) / i_load
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def read_injections(voltage_path, current_path):
+    """Frequencies and loop gain from the wrdata files of the two injections.
+
+    voltage_path holds v(net_x) and v(net) with the series source driven, current_path
+    i(vbreak) with the shunt source driven, each as ngspice writes complex AC vectors.
+    """
+    voltages = np.loadtxt(voltage_path, ndmin=2)
+    currents = np.loadtxt(current_path, ndmin=2)
+    if voltages.shape[1] != 6 or currents.shape[1] != 3 or voltages.shape[0] != currents.shape[0]:
+        raise ValueError(f"the injection files {voltage_path} and {current_path} have the wrong shape")
+    load = voltages[:, 1] + 1j * voltages[:, 2]
+    drive = voltages[:, 4] + 1j * voltages[:, 5]
+    into_load = -(currents[:, 1] + 1j * currents[:, 2])
+    return voltages[:, 0], middlebrook(load, drive, into_load)

@@ -18,3 +18,14 @@ def ngspice(folder, name, text):
     if done.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed on {deck}")
     return log
+
+
+def log_value(log, name):
+    """The number that a deck printed as "name = number" in its log."""
+    match = re.search(rf"(?m)^{name}[ \t]*=[ \t]*(\S+)", log)
+    if not match:
+        raise SimulationError(f"no value {name} in the log")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise SimulationError(f"{name} = {match[1]} is not a number") from None
