@@ -129,8 +129,8 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 
 **The first law current was half of I0.** Twelve CTAT and three PTAT units gave 3.79 uA at tt, sized for two cells in parallel on the control stage's eight-unit I0 input, which ran the law at twice the replica density of a single four-unit input. Fix: one cell drives the I0 input in `ref_law`, and the law current has thirteen CTAT units at 0.5 uA and six PTAT units at 0.27 uA, 8.07 uA at tt against the 8.02 uA of today's I0 (`law` bench at tt).
 
-**The CTAT loop rang with 26 to 33 degrees of equivalent margin.** A 2 nA step into the CTAT gate overshot by 48 %, because the loop gain through R2 is near 20 beyond the amplifier and the second pole sits at R2 with the amplifier's input pair. Fix: R2 of three bars instead of six, which doubles the CTAT current and moves that pole up, and 3.2 pF on the gate. The broken loop (`ref_loop`) gives 46 degrees at tt with 1.8 pF and 52 to 63 degrees over the five corners with 3.2 pF.
+**The CTAT loop rang.** With R2 of six bars and 1.8 pF a 2 nA step into the CTAT gate overshot by 48 %, because the loop gain through R2 is near 20 beyond the amplifier and the second pole sits at R2 with the amplifier's input pair. Fix: R2 of three bars instead of six, which doubles the CTAT current and moves that pole up, and 3.2 pF on the gate. The broken loop (`ref_loop`) gives 46 degrees at tt with 1.8 pF and 52 to 63 degrees over the five corners with 3.2 pF.
 
-**The CTAT gate slewed for 30 to 50 us after a 1 us supply ramp.** The gate rides up with vdd through its capacitor and the PMOS gates, and the amplifier's tail of I_PTAT/8 pulls it down at about 25 mV/us. A catch NMOS from the gate to the top of R2 first sat in series with R2 and carried only about 1 uA at a W/L of 4. Fix: the catch at 8/0.5, whose gate is VBE and whose source is the top of R2, so it conducts only while R2 sits a threshold below VBE. I_u is within 5 % 7.4 to 12.4 us after vdd reaches 1.62 V at the five corners, against 32 to 50 us without it (`ref_startup`).
+**The CTAT gate slewed for 30 to 50 us after a 1 us supply ramp.** The gate rides up with vdd through its capacitor and the PMOS gates, and the amplifier's tail of I_PTAT/8 pulls it down at about 25 mV/us. A catch NMOS from the gate to the top of R2 first sat in series with R2 and carried only about 1 uA at a W/L of 4. Fix: the catch at 8/0.5, whose gate is VBE and whose source is the top of R2, so it conducts only while R2 sits a threshold below VBE. I_u is within 5 % 7.8 to 13.3 us after vdd reaches 1.62 V at the five corners, against 32 to 50 us without it (`ref_startup`).
 
 **The fast ramp drew 135 uA at ff 1.98 V 0 C.** The start-up pull-down of 0.42/4 took the PTAT gate 200 mV below its level before the amplifier caught it. Fix: 0.42/16, which halves the peak (71 uA at ff 1.98 V 0 C, 45 uA at tt) and adds about 1 us to the settling.
