@@ -34,7 +34,7 @@ signoff: venv layout
 
 # Drawn blocks: one Magic Tcl script per cell writes build/gds/CELL.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := vga_ctrl vga_stage
+DRAWN := vga_ctrl vga_stage vga_ref
 
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -71,7 +71,10 @@ xpup iu gate_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xprc iref gate_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xprp iref gate_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
-* WIRE LOADS
-cw1 iu vss 20f     ; wire load estimate
-cw2 iref vss 20f   ; wire load estimate
+* DUMMIES
+* The array's outer ring of PNP cells with their emitters on their bases, and the end units of
+* the transistor rows.
+xqd vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16 mult=16
+xnd vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7 mult=7
+xpd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 .ends
