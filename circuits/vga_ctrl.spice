@@ -8,8 +8,8 @@ xni0 i0 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xnca diode_a i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I0c = I0/8
 xncb diode_b i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I0c = I0/8
 xnrf bias_p i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I0c for the replica feed
-xnla limit_a i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   ; trips at a diode current of (1 + 6k) I0c
-xnlb limit_b i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2   ; trips at a diode current of (1 + 6k) I0c
+xnla limit_a i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3   ; trips at a diode current of 24 I0c
+xnlb limit_b i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3   ; trips at a diode current of 24 I0c
 xntl tail i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4   ; I0/2 tail
 xnsk vc_inv i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8   ; I0, above the feedback current at vc = vdd
 
@@ -64,8 +64,10 @@ xns5 shift_4 i0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 
 * BRANCH LIMITS
 * When the 1/8 copy of a mirror diode current exceeds its reference sink, the limit node rises and
-* its clamp pulls that gate down, which holds the branch near 1.5 times its x = 1 current for vc
-* anywhere from 0 to vdd. Beyond x = 1 the other device is below threshold, so its branch stays low.
+* its clamp pulls that gate down. Beyond x = 1 the other device is below threshold, so its branch
+* stays low. The trip sits above the branch current at vc = 1.4 V at every corner (17.4 I0c at ss
+* 1.62 V 0 C), because a limit that acts takes about 10 us to settle: its node rests near ground and
+* only the small excess of the copy charges the 4 pF up to the clamp's threshold.
 xnka gate_a limit_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xnkb gate_b limit_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; clamp
 xcka limit_a vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   ; 4 pF, limit node dominant

@@ -402,7 +402,7 @@ set specs [list \
         {100 tap scale_c} {100 sum scale_d} {100 tap gate_a} {100 vc_inv gate_b} \
         {100 vc_inv scale_d} {100 sum scale_c} {78 tap scale_b} {100 scale scale_a} {100 vss vss}}] \
     [list nfet control [list {3 8 vss vss vss} $m1 $mr $m2 $m2 $mr $m1 {3 8 vss vss vss}]] \
-    [list nfet bias [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $rf $i0 $i0 $cb $i0 $i0 $lb $la $ndum \
+    [list nfet bias [list $ndum $la $lb $i0 $i0 $ca $i0 $i0 $lb $rf $la $i0 $i0 $cb $i0 $i0 $lb $la $ndum \
         $ndum $s1 $s2 $s3 $s4 $s5 $ndum]] \
 ]
 

@@ -111,7 +111,7 @@ In the CI run on commit 6a4ad89, 30 of 30 mismatch samples held 40 dB within 1.5
 
 ## Control law
 
-The control voltage reaches the square-law pair M1/M2 scaled by 0.36 about the law's centre, through matched res_high_po resistors around an inverting amplifier that holds the two control gates symmetric about Vmid, the gate voltage of a diode-connected replica. The branch currents follow Ia = I0 (1 + k (1 + x)^2) and Ib = I0 (1 + k (1 - x)^2) with k = 3, a mirror ratio, and x the scaled control input over u = sqrt(2 k I0c / K1). Each stage's gain is gm of its pair at Ia/2 over gm of its loads at their share of Ib. The pair runs in weak to moderate inversion and the loads in moderate to strong inversion, so the chain is steeper than sqrt(Ia/Ib) and bends at both ends. Each branch is limited near 1.45 times its x = 1 current, so `vc` anywhere from 0 to vdd keeps the gain monotonic and the supply current bounded.
+The control voltage reaches the square-law pair M1/M2 scaled by 0.36 about the law's centre, through matched res_high_po resistors around an inverting amplifier that holds the two control gates symmetric about Vmid, the gate voltage of a diode-connected replica. The branch currents follow Ia = I0 (1 + k (1 + x)^2) and Ib = I0 (1 + k (1 - x)^2) with k = 3, a mirror ratio, and x the scaled control input over u = sqrt(2 k I0c / K1). Each stage's gain is gm of its pair at Ia/2 over gm of its loads at their share of Ib. The pair runs in weak to moderate inversion and the loads in moderate to strong inversion, so the chain is steeper than sqrt(Ia/Ib) and bends at both ends. Each branch has a limit at 24 I0c, above its current at vc = 1.4 V at every corner, so a step inside the control range settles without it, and `vc` anywhere from 0 to vdd keeps the branch currents monotonic and bounded.
 
 The curves cross near vc = 0.8 V, where the five corners give 28.4 to 28.8 dB. The slope falls from 76 dB/V at ss 1.62 V 0 C to 50 dB/V at ff 1.98 V 70 C, because u follows I0 and mobility. Inside its fitted window the gain stays within ±1.5 dB of the line, with the S-shaped error of the figure below. The bend at the top of the law is partly the input coupling's divider (see Application notes).
 

@@ -69,6 +69,8 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 
 **The centre of the law was a trade between two rows at ff, 1.98 V, 70 C.** u is 0.23 V there against 0.14 V at ss, 1.62 V, 0 C, so the law spans 1.4 V of vc at the fast hot corner, more than the control range. With the centre at Vmid (no shift) the linear span there fell to 38.7 dB. With three stacked units (centre 0.13 V above Vmid) it was 44.8 dB, but vc = 1.4 V reached only x = 0.8 and the input noise at maximum gain rose to 12.05 nV/rtHz. Fix: five stacked units, centre 75 mV above Vmid, which gives 42.6 dB and 11.69 nV/rtHz there. Both margins are thin, and the u spread that causes them waits for the PTAT-cancelled bias.
 
+**The Ia copies took 11.8 us to settle after a 0.3 to 1.4 V control step at ss 1.62 V 0 C.** The Ia limit tripped inside the control range there (17.4 I0c against a trip at 16 I0c), and its node, resting near ground, was charged to the clamp's threshold (0.52 V) by about 0.2 uA of excess copy current on 4 pF. The clamp's current through the tap also moved Ib by 1.3 % (9.4 us). A smaller limit capacitor was not tried, because 4 pF sets the limit loop's margin at vc = vdd. Fix: three sink units on each limit instead of two, so the trip (24 I0c) lies above the control range at every corner and the copies settle in 0.97 us worst (`ctrl_step` bench). The supply current at vc = vdd rises by about 30 % (`idd` bench, 0.67 mA at tt), and a step beyond the trip still takes 12 us at ss 1.62 V 0 C.
+
 ## Layout
 
 **Every device came out empty in the first vga_ctrl drawing.** A helper procedure in the script named `snap` replaced Magic's own `snap` command, which the kit generators call. Fix: the script's procedures have names of their own.
