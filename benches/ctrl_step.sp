@@ -73,6 +73,8 @@ echo "ia_settle_up_us = $&ia_settle_up_us"
 echo "ia_settle_down_us = $&ia_settle_down_us"
 echo "ib_settle_up_us = $&ib_settle_up_us"
 echo "ib_settle_down_us = $&ib_settle_down_us"
+let settle_us = max(max(ia_settle_up_us, ia_settle_down_us), max(ib_settle_up_us, ib_settle_down_us))
+echo "settle_us = $&settle_us"
 
 * RECORD
 * The copies and the stage's inner nodes, for reading the cause of a slow settling.

@@ -265,6 +265,11 @@ The complete design was reviewed against the plan for a temperature-flat law (a 
      - Serious
      - Every bounded law row is set from the ``law`` bench at the five corners and six crossings (the four of ``make crossings`` and the two skewed corners, ``make law-range``), with margin: I0 6.00 to 11.78 uA in 5.2 to 13.1 uA, k 2.795 to 2.882 in 2.6 to 3.1, u 130.4 to 229.7 mV in 115 to 255 mV, the centre 0.731 to 0.861 V in 0.71 to 0.88 V, the fit error at most 0.021 dB against 0.1 dB. The reason for each bound is written beside the row.
      - ``make law-range`` on commit 7e59f9a, run outside CI. The law rows in CI at the five corners.
+   * - R30
+     - After a 0.3 to 1.4 V control step the output settles in 1.7 us at tt but 8.2 us at ss 1.62 V 0 C, where the Ia copies of ``vga_ctrl`` sit 10 mV above their final level for about 11 us.
+     - Serious
+     - The Ia limit tripped inside the control range at ss 1.62 V 0 C (17.4 I0c at 1.4 V against a trip at 16 I0c), and its node, resting near ground, was charged to the clamp's threshold by 0.2 uA of excess copy current on 4 pF. The trip is moved to 24 I0c (three sink units instead of two), above every corner's branch current at 1.4 V. The supply current at vc = vdd rises to 0.67 mA at tt (0.86 mA at ff 1.98 V 70 C).
+     - ``ctrl_step`` bench and ``ctrl_settle`` row (at most 1 us at every corner): 0.97 us worst, Ib after the rising step at ss 1.62 V 0 C, extracted. The cause is traced node by node in ``doc/r30_note.md``.
 
 Crossings
 ---------
