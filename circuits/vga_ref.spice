@@ -61,10 +61,12 @@ xms1 gate_ptat start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12
 xmc gate_ctat emitter_one ctat_top vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LAW CURRENT
-* Thirteen CTAT and six PTAT units, so I_u falls 13.4 % from 0 to 70 C, the fall at which the
-* law's fitted u stays flat. That is about half the fall that K1 alone would ask for.
-xpuc iu gate_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13
-xpup iu gate_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
+* Nineteen CTAT units less ten PTAT sinks of I_PTAT/8, I_u = I_TI - m I_PTAT, so I_u falls about
+* 26 % from 0 to 70 C. With a control stage that scales the stage currents by I_ref / I_u this holds
+* the gain at fixed vc within 0.3 dB over 0 to 70 C. The law's fitted u then falls about 12 %,
+* because the law's shape and the stages' inversion levels move with temperature as well as K1.
+xpuc iu gate_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=19 mult=19
+xnsub iu bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10   ; copies of the I_PTAT/8 units of xnb
 
 * REFERENCE CURRENT
 * Two CTAT and three PTAT units, so I_ref follows a res_high_po bar of the kit.
@@ -75,6 +77,6 @@ xprp iref gate_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 * The array's outer ring of PNP cells with their emitters on their bases, and the end units of
 * the transistor rows.
 xqd vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16 mult=16
-xnd vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7 mult=7
+xnd vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 xpd vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 .ends

@@ -6,8 +6,9 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # DEVICE COUNTS
 # Units of 4/4 on each mirror gate, as {device drain count}, and the bars of R2.
-set ptat_units {xpp1 emitter_one 4 xpp2 ptat_top 4 xpb bias_n 2 xpup iu 6 xprp iref 3}
-set ctat_units {xpc ctat_top 9 xpuc iu 13 xprc iref 2}
+set ptat_units {xpp1 emitter_one 4 xpp2 ptat_top 4 xpb bias_n 2 xprp iref 3}
+set ctat_units {xpc ctat_top 9 xpuc iu 19 xprc iref 2}
+set sink_units 10
 set r2_bars 3
 
 # UNITS
@@ -98,6 +99,10 @@ foreach name {xnb_2 xnb_3 xnt1_2 xnt1_3} drain {bias_n bias_n tail_ptat tail_pta
 lappend na [dummy dna1 n 4 4 vss] [list xms2 n 8 1 2 bias_n {vss start vss} top] \
     [list xms1 n 0.42 16 1 start {vss gate_ptat} top] [dummy dna2 n 4 4 vss]
 lappend n_rows [list bias n $na {vss bias_n tail_ptat tail_ctat start gate_ptat}]
+set sink [list [dummy dns0 n 4 4 vss]]
+for {set k 0} {$k < $sink_units} {incr k} { lappend sink [unit n xnsub_$k bias_n iu] }
+lappend sink [dummy dns1 n 4 4 vss]
+lappend n_rows [list sink n $sink {vss bias_n iu}]
 lappend n_rows [list pair_ptat n [concat [list [dummy dnb0 n 4 4 vss]] \
     [pair xni1p xni1n tail_ptat ptat_top mirror_ptat emitter_one gate_ptat] [list [dummy dnb1 n 4 4 vss]]] \
     {vss tail_ptat mirror_ptat gate_ptat ptat_top emitter_one}]
@@ -109,7 +114,7 @@ lappend n_rows [list pair_ctat n [concat [list [dummy dnc0 n 4 4 vss]] \
 set p_rows {}
 set ptat [spread p gate_ptat $ptat_units]
 lappend p_rows [list ptat p [concat [list [dummy dpa0 p 4 4 vdd]] $ptat [list [dummy dpa1 p 4 4 vdd]]] \
-    {vdd emitter_one ptat_top bias_n iu iref gate_ptat}]
+    {vdd emitter_one ptat_top bias_n iref gate_ptat}]
 
 # The CTAT units fill rows of at most 16, in the order spread gives.
 set ctat [spread p gate_ctat $ctat_units]
@@ -327,11 +332,11 @@ set channel {
     gate_ctat {pair_ctat CTAT loads} {}
     mirror_ptat {pair_ptat loads} {}
     mirror_ctat {pair_ctat loads} {}
-    bias_n {bias ptat} {}
+    bias_n {bias sink ptat} {}
     tail_ptat {bias pair_ptat} {}
     tail_ctat {bias pair_ctat} {}
     start {bias loads} {}
-    iu {ptat CTAT} {}
+    iu {sink CTAT} {}
     iref {ptat CTAT} {}
 }
 set k 0
@@ -350,7 +355,7 @@ tracks_draw
 # PORTS
 lab vdd metal2 [+ -$rx 1.0] [dict get $row_tracks(ptat) vdd]
 lab vss metal2 [+ -$rx 1.0] [dict get $row_tracks(bias) vss]
-lab iu metal3 $xspine(iu) [+ [dict get $row_tracks(ptat) iu] 0.5]
+lab iu metal3 $xspine(iu) [+ [dict get $row_tracks(sink) iu] 0.5]
 lab iref metal3 $xspine(iref) [+ [dict get $row_tracks(ptat) iref] 0.5]
 gds write vga_ref
 select top cell

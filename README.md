@@ -72,7 +72,7 @@ At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, s
 |---|---|---|---|
 | `vga_ctrl` | 140 x 131 um | clean, 50 devices match | Ia/Ib span of the cell alone, 39.8 dB worst (at least 30) |
 | `vga_stage` | 138 x 81 um | clean, 28 devices match | stage gain at the maximum-gain currents, 31.8 dB worst (at least 26) |
-| `vga_ref` | 243 x 101 um | clean, 34 devices match | fall of I_u from 0 to 70 C, -13.34 to -13.41 % (-16 to -10.5 %) |
+| `vga_ref` | 223 x 108 um | clean, 34 devices match | fall of I_u from 0 to 70 C, -26.38 to -26.55 % (-35 to -18 %) |
 
 M1, M2 and the Vmid replica are one common-centroid row with end dummies, the scaling resistors are interdigitated bars, and the mirror copies are interleaved with their diodes. The stage pair is ABBA with end dummies, and the loads, CMFB sense copies and reference are one row of identical fingers. Every net that a bench probes is labelled.
 
@@ -80,7 +80,7 @@ M1, M2 and the Vmid replica are one common-centroid row with end dummies, the sc
 
 ![vga_stage layout](doc/vga_stage_layout.png)
 
-The reference's PNPs are a 5 x 5 array of 6.44 um cells with the single unit in the middle, its eight partners around it on a metal2 ring, and a ring of dummies with their emitters on their bases. R1 stands in the middle of R2's three bars. Every 4/4 current unit is its own device, the units of each mirror gate spread along their rows by share, the two amplifier pairs ABBA with end dummies. The planted layout fault `ptat_resistor_to_vss` (R1 strapped to vss instead of the eight-unit emitters) moves the fall of I_u to -18.5 to -18.7 % and is caught by the cell's own row.
+The reference's PNPs are a 5 x 5 array of 6.44 um cells with the single unit in the middle, its eight partners around it on a metal2 ring, and a ring of dummies with their emitters on their bases. R1 stands amid R2's three bars. Every 4/4 current unit is its own device, the units of each mirror gate spread along their rows by share, the law current's ten PTAT sinks in a row of their own, and the two amplifier pairs ABBA with end dummies. The planted layout fault `ptat_resistor_to_vss` (R1 strapped to vss instead of the eight-unit emitters) turns the fall of I_u into a 49 to 56 times rise from 0 to 70 C and is caught by the cell's own row. `vga_ref` is drawn and signed off alone; the control stage that takes its currents is not yet part of the amplifier (see `signoff/pending`).
 
 ![vga_ref layout](doc/vga_ref_layout.png)
 
