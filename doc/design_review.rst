@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R10
      - A 1.25 times series limit drooped the law by 0.7 to 2.6 dB.
      - Minor
-     - The limit acts on the M1 and M2 gates at about 1.45 times the x = 1 current.
+     - The limit acts on the M1 and M2 gates, first at about 1.45 times the x = 1 current and, since R30, at 24 I0c, above the branch current at vc = 1.4 V at every corner.
      - ``ctrl_block`` prints ``law_err_db`` (0.56 to 1.45 dB; the review of the revised stage found the limits bend the law by under 0.001 dB, so this is the square law itself).
    * - R11
      - The trim had no authority at minimum gain.
@@ -183,7 +183,7 @@ The scaled control stage was reviewed before it was drawn, by a reviewer who had
      - Comments corrected for the final sizes (five stacked units).
      - Read of the netlist.
 
-Headroom, the branch limits (1.39 to 1.47 times the x = 1 current, under 0.001 dB of bend inside x = +-1), start-up from the rails and the offset budget held in the review. The reviewer did not check noise, HD3, layout, mismatch of the loop margins, or the test folds. In one initial-condition transient the bench ammeter on I0 read 5.0 to 5.5 uA while the nodes matched the 6.18 uA operating point; this was not looked into further.
+Headroom, the branch limits (then 1.39 to 1.47 times the x = 1 current, moved to 24 I0c by R30; under 0.001 dB of bend inside x = +-1), start-up from the rails and the offset budget held in the review. The reviewer did not check noise, HD3, layout, mismatch of the loop margins, or the test folds. In one initial-condition transient the bench ammeter on I0 read 5.0 to 5.5 uA while the nodes matched the 6.18 uA operating point; this was not looked into further.
 
 Review of the drawn core and of the plan for the model, controller and datasheet
 ---------------------------------------------------------------------------------
@@ -270,6 +270,68 @@ The complete design was reviewed against the plan for a temperature-flat law (a 
      - Serious
      - The Ia limit tripped inside the control range at ss 1.62 V 0 C (17.4 I0c at 1.4 V against a trip at 16 I0c), and its node, resting near ground, was charged to the clamp's threshold by 0.2 uA of excess copy current on 4 pF. The trip is moved to 24 I0c (three sink units instead of two), above every corner's branch current at 1.4 V. The supply current at vc = vdd rises to 0.67 mA at tt (0.86 mA at ff 1.98 V 70 C).
      - ``ctrl_step`` bench and ``ctrl_settle`` row (at most 1 us at every corner): 0.97 us worst, Ib after the rising step at ss 1.62 V 0 C, extracted. The cause is traced node by node in ``doc/r30_note.md``.
+   * - L1
+     - With u flat, Vmid falls 57 mV from 0 to 70 C, so a centre referred to Vmid moves by 3.6 dB, and an amplifier referred to a reference instead of Vmid moves k from 2.2 to 4.0.
+     - Serious
+     - The gates stay symmetric about Vmid, and a converter sinks a copy of I_ref at the tap and feeds Vmid / R'' back through a copy R'' of the 1.78 string units, so Vc0 = 1.25 I_ref R''. Its amplifier drives a PMOS source, after an NMOS follower ran out of headroom.
+     - ``law_temp`` on the scaled control stage (work branch ``int``, commit 8ae4a21, not in the amplifier): Vc0 moves -1.0 to -1.9 mV from 0 to 70 C and spans 0.807 to 0.810 V over the corners. Converter loop 70 to 94 deg. Its mismatch is V3.
+   * - L4
+     - The scaler's sizing rule missed its own 1 % and the 1 us step.
+     - Serious
+     - X and W at an inversion coefficient of 0.007 at the branch limit, L = 0.7 um, level-shift diodes that set the cascode gates so that the loop's drain voltages match, Y and Z fed by single units. With I_u at zero the copies stay under 1 nA and the block draws 8 to 15 uA.
+     - ``scaler_block`` at tt (work branch ``scl``, commit 95cc56b): loop error 0.52 % at 0 C and 0.73 % at 70 C, spread from floor to limit 0.80 and 1.03 %. The step is not met (V1).
+   * - L5
+     - The PTAT coefficient m is not 1.5.
+     - Serious
+     - m was first fitted to the law's own u (13 CTAT and 6 PTAT units, I_u falling 13.4 %): u then moves -0.2 to -2.7 % from 0 to 70 C, but the gain at fixed vc still drifts 2.2 to 2.4 dB, because the law's shape and the stages' inversion levels move with temperature as well as u. m is now fitted to the gain itself: nineteen CTAT units less ten PTAT sinks (I_u falling 26 %), with the stage level taken from I_ref instead of I0.
+     - ``drift_v`` (the gain's change at ten control voltages) on work branch ``int``, commit 8ae4a21: at most 0.30 dB over 0.4 to 1.3 V at tt, 0.26 dB at ss 1.62 V and 0.30 dB at ff 1.98 V. u then falls 12.2 % at tt (``law_temp``). ``ref_iu_fall`` holds the drawn reference's fall.
+
+Review of the scaled control stage before it is drawn
+-----------------------------------------------------
+
+The control stage with the scaler and the centre converter, fed by ``vga_ref``, was reviewed by a reviewer who had no part in it and had only the specification, the plan of the temperature-flat law and the circuits of work branch ``int`` (commit 18f0ef2, the reference still summing 13 CTAT and 6 PTAT units). The reviewer ran the project's benches and decks of their own on schematics. A drawing of the stage made on the same branch at the same time passes LVS there and is not part of the amplifier. None of these faults is mended yet, so the stage stays off the amplifier, and ``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - ``ctrl_step``: the copies settle in 9.83 us at tt, 12.12 us at ss 1.62 V 0 C, 11.42 us at ss 1.62 V 70 C, 8.29 and 7.98 us at ff 1.98 V, against the ``ctrl_settle`` row's 1 us. The copy that ends near the branch floor creeps with a single time constant of 1.4 to 2.2 us.
+     - Serious
+     - Not mended. The slow node is the scaled PMOS mirror's two-unit diode, which carries Ib_s/16 (72 nA at the floor) into the gates of 82 units of 10/1, and the X/W gate node behind it. Three attempts, in ``doc/failures.md``: a follower on the X/W gates (8.8 us), a smaller output mirror (3.0 us), a two-step output mirror (1.45 us at tt, 1.22 us at ss 1.62 V 0 C, 34 uA more and a 1.11 % loop error).
+     - Pending ``scaled-control-stage``.
+   * - V2
+     - The scaler's source-node sink loop, broken at the gate of ``xfs``: 28.7 deg at ss 1.62 V 0 C, vc = 0.8 V; a 1 % step of its feed overshoots by 64 %.
+     - Serious
+     - Not mended: more than 1 pF on ``loop_force`` or a zero below crossover, shown on the extracted cell with a row.
+     - Pending ``scaled-control-stage``.
+   * - V3
+     - 12 mismatch samples at tt: the law's centre spans 0.770 to 0.834 V, sigma 18.9 mV (I_ref 13.3 mV, the control pair and amplifier 12.8 mV, the converter 1.8 mV), about 1.2 dB of gain at fixed vc against the plan's 0.5 dB.
+     - Serious
+     - Not mended: more area in the reference's output units and its amplifier inputs, and in M1 and M2, held by a 30-sample row.
+     - Pending ``fixed-vc-mismatch``.
+   * - V4
+     - The sink ``xfs`` is in triode at ff 1.98 V 70 C (vds 63 mV against vdsat 75 mV), and the loop error spans 1.37 % over vc there.
+     - Minor
+     - Not mended: a lower saturation voltage for ``xfs`` and cascoded scaler input feeds.
+     - Pending ``scaled-control-stage``.
+   * - V5
+     - The output cascodes ``xkwa`` and ``xkwb`` are in triode at the branch limit at ss 1.62 V 0 C (37 to 40 mV against 43 to 44 mV); inside vc 0.3 to 1.4 V they keep at least 60 mV.
+     - Minor
+     - Not mended: one more unit in ``xpsa`` and ``xpsb``.
+     - Pending ``scaled-control-stage``.
+   * - V6
+     - The ``scaler_block`` bench read 3.2 to 3.35 % of error because its ideal twin ran at I0 = 2 I_u after the Y feed moved to I_u/8.
+     - Minor
+     - The twin runs at I0 = I_u (work branch ``scl``, commit 95cc56b).
+     - ``scaler_block`` at tt: 0.52 and 0.73 %.
+
+Held in the review: the control amplifier (70.8 to 81.9 deg), the reference's loops (PTAT 71 to 73 deg, CTAT 53 to 59 deg), the converter loop (70 to 77 deg), the reference's start-up (I_u within 5 % 8.6 to 13.7 us after the supply reaches 1.62 V), the whole stage from 1 us and 100 us supply ramps (bounded, supply at most 298 uA), at least 856 mV of margin at the reference's outputs at 1.62 V, and the control amplifier's tail margin (50.36 mV at ff 1.98 V 70 C against 50 mV). Not run in the review: an extracted stage, the kit's skewed corners and the whole-amplifier benches.
 
 Crossings
 ---------

@@ -136,3 +136,33 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 **The CTAT gate slewed for 30 to 50 us after a 1 us supply ramp.** The gate rides up with vdd through its capacitor and the PMOS gates, and the amplifier's tail of I_PTAT/8 pulls it down at about 25 mV/us. A catch NMOS from the gate to the top of R2 first sat in series with R2 and carried only about 1 uA at a W/L of 4. Fix: the catch at 8/0.5, whose gate is VBE and whose source is the top of R2, so it conducts only while R2 sits a threshold below VBE. I_u is within 5 % 7.8 to 13.3 us after vdd reaches 1.62 V at the five corners, against 32 to 50 us without it (`ref_startup`).
 
 **The fast ramp drew 135 uA at ff 1.98 V 0 C.** The start-up pull-down of 0.42/4 took the PTAT gate 200 mV below its level before the amplifier caught it. Fix: 0.42/16, which halves the peak (71 uA at ff 1.98 V 0 C, 45 uA at tt) and adds about 1 us to the settling.
+
+## Temperature-flat law: scaler and centre converter
+
+The notes of this section and the next are of the scaled control stage, which is built and drawn on the work branch `int` and is not yet part of the amplifier.
+
+**The centre converter's follower ran out of headroom.** An NMOS follower drove R'' from a PMOS diode, so its gate needed Vmid plus a body-raised Vgs and its drain sat 1.2 V below vdd. The amplifier railed at vdd even at tt, and Vc0 moved by -116 mV from 0 to 70 C (`law_temp`, tt). Fix: a PMOS source of four 4/2 units drives R'' from the amplifier's output, with the inputs swapped for the new sign and a 1 pF Miller capacitor with a 60 kohm nulling resistor. Vc0 then moves by -1 mV from 0 to 70 C.
+
+**With I_ref into the tap one to one, the centre sat at 0.644 V.** R'' is 357 kohm at tt and the reference delivers 1.8 uA. Fix: I_ref is copied 5 to 4 into the tap, which puts Vc0 at 0.809 V (`law`, tt).
+
+**The scaler's shared cascode gate put X's cascode in triode.** Near the floor at 70 C the X gate falls to 0.41 V and its cascode kept 30 mV of drain-source voltage, so X and W stood at drain voltages 18 mV apart and barrier lowering at L = 0.7 um left a loop error of 1.6 % that grew towards the floor. No single cascode gate serves X from floor to limit over 0 to 70 C, because X and its cascode both move by nUT ln 15 over the branch range. Fix: X and Y are plain diodes with a level-shift diode on top, which gates the cascode of W and Z.
+
+**A Y and Z at the density of X at the limit left the error one-sided.** The kit's subthreshold slope is not the body factor, so the common-gate pairs X, W and Y, Z, whose sources differ by UT ln(I0/2I_u), give errors that grow with the density gap between X and Y: 1.2 % at the floor and 0.4 % at the limit at 70 C. Fix: Y and Z sit inside X's range of density.
+
+**Stacked quarter units fed Y and Z with a ratio that moved with temperature.** Four stacked 4/4 units copied I_u/16 and I0/32 at 0.94 to 0.96 of the ideal, rising with the falling density of I_u and falling with the rising density of I0, 3.3 % between 0 and 70 C. Fix: single-unit copies of I_u/4 and I0/8, with Y and Z at 64 units.
+
+**The level-shifted W cascode lost its drain margin at ss 1.62 V 0 C.** W stood at the X gate level, about 0.65 V near the limit, while the scaled PMOS diode sat at 0.58 V. Fix: the level shift runs at a quarter of the cascode's density, the base resistor is halved and the scaled diode is two units, which leaves the cascode 114 mV at vc = 1.3 V.
+
+**The gain still drifts by 2.3 dB from 0 to 70 C at tt.** The law itself flattens when hot: the fitted u moves by -1.6 % but Ia/Ib at vc = 0.4 V moves 1.5 dB, because the draft reference's I_u falls 12.9 % from 0 to 70 C while the kit's K1 falls 22 to 28 %. A bench-only I_u falling 0.38 %/C lowered the drift over 0.6 to 1.05 V to 1.6 dB. The rest was a rise of the whole curve, about 1 dB at the centre, because the stage level followed I0, which rises 20 % from 0 to 70 C. Fix: I_u of nineteen CTAT units less ten PTAT sinks (a 26 % fall) and the scaler's level from I_ref, nearly flat, in place of I0. The drift is then at most 0.30 dB from vc = 0.4 to 1.3 V at tt, ss 1.62 V and ff 1.98 V (`drift_v`), and the law's fitted u falls 12 %, so a flat u and a flat gain cannot both hold in this chain.
+
+**The scaler_block bench read the scaler 3.35 % off at tt.** Its twin ran at I0 = 2 I_u, the balanced point while Y was fed I_u/4. Since Y is fed I_u/8, that twin puts Z at twice the density of Y and brings its own loop error into the reference, 5.5 % from floor to limit at 0 C. Fix: the twin runs at I0 = I_u and each copy is held against the twin's copy times I0/I_u, which gives 0.52 % at 0 C and 0.73 % at 70 C at tt (`scaler_block`, tt).
+
+## Scaler settling
+
+The control step takes 9.8 us at tt and 12.1 us at ss 1.62 V 0 C (`ctrl_step`). The 1/16 copies of the diode currents that feed the scaler settle within 1 % 0.55 us (tt) and 0.65 us (ss 1.62 V 0 C) after the edge starts, so the scaler and its output mirror have about 0.35 us. With 51 nA in X at the floor at ss 1.62 V 0 C, that asks for a time constant near 60 ns, which any node charged by the signal current alone reaches only under about 0.1 pF. The attempts below were run with the `ctrl_step` and `scaler_block` decks on variant netlists.
+
+**A follower on the X and W gates left the step at 8.8 us at tt.** An NMOS follower from the top of the level shift drove the X and W gates, biased by a short diode on the same gate at about 24 times X's current so that its pole tracks the branch. The gate node then settled in about 2 us, but the slow node is the scaled PMOS mirror: its two-unit diode carries Ib_s/16 (72 nA at the floor at tt) and holds the gates of 82 units of 10/1, about 3 pF, with a time constant near 1.4 us. Fix tried next: a smaller output mirror.
+
+**Quarter-width output units brought the step to 3.0 us at tt.** Output units of 2.5/1, the X level shift and the W cascode at four units and one, and the loop devices at L = 0.35 um (scaler error 0.47 % at 0 C and 0.67 % at 70 C) still left the mirror node decaying with about 0.45 us at the floor. Fix tried next: a two-step mirror.
+
+**A two-step output mirror brought the step to 1.45 us at tt and 1.22 us at ss 1.62 V 0 C.** W fed a two-unit diode whose eight-unit copy drove an NMOS fold, and the fold drew 8 I_W through a 16-unit diode on the output gates, with the level shifts and cascodes at one unit (four for Y and Z). The followed gate node then limits the step, decaying with about 0.3 us at the floor, because the follower passes only about 1/(n + 1) of the loop gain and the level-shift node above it still carries about 0.3 pF. The variant draws 34 uA more at vc = 1.4 V at tt and its scaler error rose to 1.11 % at 70 C. Not kept.
