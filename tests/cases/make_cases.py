@@ -101,6 +101,17 @@ def main():
     coarse = np.round(np.arange(0.30, 1.4001, 0.05), 6)
     write(HERE / "gain_coarse" / "gain.txt", {"vc": coarse, "gain_db": soft_law(coarse)})
 
+    # Gain at 0 and 70 C: the largest change inside 0.6 to 1.05 V is 2.5 dB at 0.6 V, and 5.5 dB at 0.3 V is outside
+    sweeps = {"vc": coarse, "gain_0c_db": 60 * (coarse - 0.8) + 28, "gain_70c_db": 50 * (coarse - 0.8) + 28.5}
+    write(HERE / "gain_temp" / "gain_temp.txt", sweeps)
+    short = coarse <= 1.0001
+    write(HERE / "gain_temp_short" / "gain_temp.txt", {name: column[short] for name, column in sweeps.items()})
+    garbled = HERE / "gain_temp_garbled" / "gain_temp.txt"
+    write(garbled, sweeps)
+    lines = garbled.read_text().splitlines(keepends=True)
+    lines[8] = lines[8].replace("e+01", "e+0x", 1)
+    garbled.write_text("".join(lines))
+
     # HD3 at 20 dB and at maximum gain
     time = np.arange(600) * 10e-9
     drift = 0.02 + 2e3 * time
