@@ -52,6 +52,7 @@ plots:
 
 # Datasheet curves and the table of figures, from signoff sim runs at the five corners.
 # The model's ramp comes from model-ramp; the script fails if its record is missing.
+# DATASHEET_JOBS=N in the environment runs N simulations at once (every core by default).
 datasheet: $(VENV)/.plot layout plots model-ramp
 	$(VENV)/bin/python doc/datasheet_plots.py
 

@@ -9,19 +9,28 @@ import numpy as np
 
 from vgameas.data import DataError, read_table
 from vgameas.datasheet import figure, read_figures, spread
+from vgameas.gain_temp import DRIFT_RANGE_V, read_sweeps
 from vgameas.hd3_curve import curve
 from vgameas.linefit import linear_span
 
 CONFIG = "signoff/vga.toml"
 CORNERS = ["tt", "ss_1v62_0c", "ss_1v62_70c", "ff_1v98_0c", "ff_1v98_70c"]
-BENCHES = ["gain", "response", "noise", "hd3", "hd3_curve", "idd", "tgc", "psrr", "overload"]
+BENCHES = [
+    "gain", "response", "noise", "hd3", "hd3_curve", "idd", "tgc", "psrr", "overload",
+    "law", "law_temp", "drift", "gain_temp", "ref_cell", "ref_startup", "ref_loop",
+]
+# The gain_temp deck sets 0 and 70 C itself, so it runs at the two processes and supplies of the plot.
+BENCH_CORNERS = {"gain_temp": ["tt", "ss_1v62_0c"]}
 MISMATCH_BENCH = "psrr"
 MISMATCH_SAMPLES = 30
-JOBS = os.cpu_count() or 2
+JOBS_VARIABLE = "DATASHEET_JOBS"  # simulations at once, every core unless set
 MODEL_RAMP = Path("build/model/ramp.txt")
 OUTPUT = Path("doc")
 TABLE = Path("build/datasheet/figures.md")
-SOURCE = "Made by doc/datasheet_plots.py from signoff sim runs, vga_ctrl and vga_stage extracted"
+STAMP = Path("build/datasheet/commit.txt")  # commit of the last complete simulation run
+SOURCE = "Made by doc/datasheet_plots.py from signoff sim runs on {commit}, vga_ctrl and vga_stage extracted"
+RUN = {}  # commit of the run, set once the tree is checked
+SOURCE_FILES = ["circuits", "benches", "layout", "signoff", "vgameas", "doc/datasheet_plots.py"]
 
 COLOURS = {
     "tt": "#1f3b73",
@@ -72,6 +81,45 @@ ROWS = [
     ("psrr", "psrr_cm_out_mid_db", "PSRR common mode, output-referred, vc = 0.85 V", "dB"),
     ("psrr", "psrr_cm_in_max_db", "PSRR common mode, input-referred, maximum gain", "dB"),
     ("psrr", "psrr_cm_in_mid_db", "PSRR common mode, input-referred, vc = 0.85 V", "dB"),
+    ("ref_cell", "iu_ua", "Law current I_u", "uA"),
+    ("ref_cell", "iref_ua", "Reference current I_ref", "uA"),
+    ("ref_cell", "iu_ratio_pct", "Change of I_u from 0 to 70 C", "%"),
+    ("ref_cell", "iref_r_drift_pct", "Change of I_ref times R from 0 to 70 C", "%"),
+    ("ref_cell", "idd_ua", "Reference supply current, outputs included", "uA"),
+    ("ref_startup", "iu_fast_settle_us", "I_u within 5 % after vdd reaches 1.62 V, 1 us ramp", "us"),
+    ("ref_startup", "iu_slow_settle_us", "I_u within 5 % after vdd reaches 1.62 V, 100 us ramp", "us"),
+    ("ref_startup", "iu_fast_err_pct", "I_u error 20 us after vdd reaches 1.62 V, 1 us ramp", "%"),
+    ("ref_startup", "iu_slow_err_pct", "I_u error 20 us after vdd reaches 1.62 V, 100 us ramp", "%"),
+    ("ref_startup", "idd_fast_max_ua", "Reference supply current, highest during the 1 us ramp", "uA"),
+    ("ref_startup", "idd_slow_max_ua", "Reference supply current, highest during the 100 us ramp", "uA"),
+    ("ref_loop", "ptat_pm_deg", "Phase margin, PTAT core amplifier", "deg"),
+    ("ref_loop", "ctat_pm_deg", "Phase margin, CTAT branch amplifier", "deg"),
+    ("ref_loop", "ptat_ugf_mhz", "Unity-gain frequency, PTAT core amplifier", "MHz"),
+    ("ref_loop", "ctat_ugf_mhz", "Unity-gain frequency, CTAT branch amplifier", "MHz"),
+]
+# Figures by corner, with the spread over the corners that ran the bench
+CORNER_ROWS = [
+    ("law", "law_u_mv", "Fitted u at the corner", "mV"),
+    ("law_temp", "law_u_0c_mv", "Fitted u at 0 C", "mV"),
+    ("law_temp", "law_u_70c_mv", "Fitted u at 70 C", "mV"),
+    ("law_temp", "law_u_drift_pct", "Change of u from 0 to 70 C", "%"),
+    ("law", "law_vc0_v", "Fitted centre Vc0 at the corner", "V"),
+    ("law_temp", "law_vc0_0c_v", "Fitted centre Vc0 at 0 C", "V"),
+    ("law_temp", "law_vc0_70c_v", "Fitted centre Vc0 at 70 C", "V"),
+    ("law_temp", "law_vc0_drift_mv", "Change of Vc0 from 0 to 70 C", "mV"),
+    ("gain", "slope_db_per_v", "Slope of the fitted line", "dB/V"),
+    ("gain", "gain_0v6_db", "Gain at vc = 0.6 V", "dB"),
+    ("gain", "gain_0v8_db", "Gain at vc = 0.8 V", "dB"),
+    ("gain", "gain_1v0_db", "Gain at vc = 1.0 V", "dB"),
+    ("drift", "drift_db", "Gain drift 0 to 70 C at vc = 0.6, 0.75, 0.9 and 1.05 V", "dB"),
+    ("gain_temp", "gain_0v6_0c_db", "Gain at vc = 0.6 V, 0 C", "dB"),
+    ("gain_temp", "gain_0v6_70c_db", "Gain at vc = 0.6 V, 70 C", "dB"),
+    ("gain_temp", "gain_0v8_0c_db", "Gain at vc = 0.8 V, 0 C", "dB"),
+    ("gain_temp", "gain_0v8_70c_db", "Gain at vc = 0.8 V, 70 C", "dB"),
+    ("gain_temp", "gain_1v0_0c_db", "Gain at vc = 1.0 V, 0 C", "dB"),
+    ("gain_temp", "gain_1v0_70c_db", "Gain at vc = 1.0 V, 70 C", "dB"),
+    ("gain_temp", "drift_db", "Largest gain change 0 to 70 C, vc 0.6 to 1.05 V", "dB"),
+    ("gain_temp", "drift_vc", "vc of the largest change", "V"),
 ]
 CURVE_ROWS = [
     ("input_loss_db", 0, "Input coupling loss at vc = 0.3 V"),
@@ -91,10 +139,34 @@ def run_folder(bench, corner, mismatch=False):
     return Path(f"build/signoff/vga.sim.{bench}/spec/{bench}/{corner}")
 
 
+def bench_corners(bench):
+    return BENCH_CORNERS.get(bench, CORNERS)
+
+
+def jobs():
+    text = os.environ.get(JOBS_VARIABLE)
+    if text is None:
+        return os.cpu_count() or 2
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"{JOBS_VARIABLE} must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
+def source_commit():
+    """Short hash of HEAD; the run fails if a file that makes a figure differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SystemExit(f"git rev-parse failed: {head.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCE_FILES], capture_output=True, text=True)
+    if changed.returncode != 0 or changed.stdout.strip():
+        raise SystemExit(f"uncommitted changes in {', '.join(SOURCE_FILES)}; commit them so the figures name their run")
+    return f"commit {head.stdout.strip()}"
+
+
 def simulate(bench, samples=0):
-    """One signoff sim call for the five corners; a mismatch run goes to a folder of its own."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS)]
-    command += ["--samples", str(samples), "-j", str(JOBS)]
+    """One signoff sim call for the bench's corners; a mismatch run goes to a folder of its own."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(bench_corners(bench))]
+    command += ["--samples", str(samples), "-j", str(jobs())]
     if samples:
         command += ["--out", f"build/signoff/vga.sim.{bench}.mismatch"]
     print("$", " ".join(command), flush=True)
@@ -103,7 +175,8 @@ def simulate(bench, samples=0):
         raise SystemExit(f"signoff sim {bench} exited with {result.returncode}")
 
 
-def caption(axes_figure, text=SOURCE):
+def caption(axes_figure, text=None):
+    text = text or SOURCE.format(commit=RUN["commit"])
     axes_figure.text(0.01, 0.01, text, fontsize=6.5, color="#555555", ha="left", va="bottom")
 
 
@@ -180,8 +253,29 @@ def hd3_plot():
         axes.grid(alpha=0.3, which="both")
     hd3_axes.legend(fontsize=6.5)
     plot.tight_layout(rect=(0, 0.05, 1, 1))
-    caption(plot, SOURCE + "; triangles are bounds (no crossing within 25 to 400 mVpp)")
+    caption(plot, SOURCE.format(commit=RUN["commit"]) + "; triangles are bounds (no crossing within 25 to 400 mVpp)")
     save(plot, "datasheet_hd3.png")
+
+
+def drift_plot():
+    plot, (gain_axes, change_axes) = plt.subplots(1, 2, figsize=(9.0, 3.6))
+    for corner in bench_corners("gain_temp"):
+        vc, cold_db, hot_db = read_sweeps(run_folder("gain_temp", corner) / "gain_temp.txt")
+        colour = COLOURS[corner]
+        process = LABELS[corner].rsplit(" ", 2)[0]
+        gain_axes.plot(vc, cold_db, color=colour, label=f"{process}, 0 C")
+        gain_axes.plot(vc, hot_db, color=colour, linestyle="--", label=f"{process}, 70 C")
+        change_axes.plot(vc, hot_db - cold_db, color=colour, marker="o", markersize=3, label=process)
+    low, high = DRIFT_RANGE_V
+    change_axes.axvspan(low, high, color="#dddddd", alpha=0.5, linewidth=0)
+    gain_axes.set(xlabel="vc (V)", ylabel="gain at 2 MHz (dB)", title="Gain at 0 C (solid) and 70 C (dashed)")
+    change_axes.set(xlabel="vc (V)", ylabel="gain at 70 C less 0 C (dB)", title="Change from 0 to 70 C, judged in the band")
+    for axes in (gain_axes, change_axes):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    plot.tight_layout(rect=(0, 0.05, 1, 1))
+    caption(plot)
+    save(plot, "datasheet_drift.png")
 
 
 def ramp_plot():
@@ -212,8 +306,8 @@ def ramp_plot():
 
 
 def corner_figures():
-    """Figures of every bench at every corner, by bench and corner."""
-    return {bench: {corner: read_figures(run_folder(bench, corner)) for corner in CORNERS} for bench in BENCHES}
+    """Figures of every bench at each of its corners, by bench and corner."""
+    return {bench: {corner: read_figures(run_folder(bench, corner)) for corner in bench_corners(bench)} for bench in BENCHES}
 
 
 def mismatch_worst():
@@ -254,25 +348,49 @@ def table(figures, worst, points):
     return "\n".join(lines)
 
 
+def corner_table(figures):
+    lines = [
+        "| Bench | Figure | Printed as | " + " | ".join(CORNERS) + " | Spread | Unit |",
+        "|---|---|---|" + "---|" * len(CORNERS) + "---|---|",
+    ]
+    for bench, name, about, unit in CORNER_ROWS:
+        values = {corner: figure(figures[bench][corner], name, f"{bench} {corner}") for corner in bench_corners(bench)}
+        cells = [f"{values[corner]:.4g}" if corner in values else "" for corner in CORNERS]
+        result = spread(values)
+        lines.append(f"| {bench} | {about} | {name} | " + " | ".join(cells) + f" | {result.high - result.low:.3g} | {unit} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="datasheet_plots")
     parser.add_argument("--reuse", action="store_true", help="read the run folders as they are, without simulating")
     arguments = parser.parse_args()
     plt.switch_backend("Agg")
 
-    if not arguments.reuse:
+    if arguments.reuse:
+        if not STAMP.is_file():
+            raise SystemExit(f"{STAMP} is missing, so the run folders name no commit; run without --reuse")
+        RUN["commit"] = STAMP.read_text().strip()
+    else:
+        RUN["commit"] = source_commit()
+        STAMP.unlink(missing_ok=True)
         for bench in BENCHES:
             simulate(bench)
         simulate(MISMATCH_BENCH, MISMATCH_SAMPLES)
+        STAMP.parent.mkdir(parents=True, exist_ok=True)
+        STAMP.write_text(RUN["commit"] + "\n")
 
     OUTPUT.mkdir(exist_ok=True)
     gain_plots()
     noise_plot()
     hd3_plot()
+    drift_plot()
     have_model = ramp_plot()
 
     points = {corner: curve(run_folder("hd3_curve", corner)) for corner in CORNERS}
-    text = table(corner_figures(), mismatch_worst(), points)
+    figures = corner_figures()
+    heading = f"Figures of {SOURCE.format(commit=RUN['commit'])}"
+    text = "\n\n".join([heading, table(figures, mismatch_worst(), points), corner_table(figures)])
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     TABLE.write_text(text + "\n")
     print(text)
