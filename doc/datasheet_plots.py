@@ -97,7 +97,7 @@ ROWS = [
     ("ref_loop", "ptat_ugf_mhz", "Unity-gain frequency, PTAT core amplifier", "MHz"),
     ("ref_loop", "ctat_ugf_mhz", "Unity-gain frequency, CTAT branch amplifier", "MHz"),
 ]
-# Figures by corner, with the spread over the corners that ran the bench
+# Figures by corner, with the spread over the five corners where a bench runs at all of them
 CORNER_ROWS = [
     ("law", "law_u_mv", "Fitted u at the corner", "mV"),
     ("law_temp", "law_u_0c_mv", "Fitted u at 0 C", "mV"),
@@ -118,6 +118,8 @@ CORNER_ROWS = [
     ("gain_temp", "gain_0v8_70c_db", "Gain at vc = 0.8 V, 70 C", "dB"),
     ("gain_temp", "gain_1v0_0c_db", "Gain at vc = 1.0 V, 0 C", "dB"),
     ("gain_temp", "gain_1v0_70c_db", "Gain at vc = 1.0 V, 70 C", "dB"),
+    ("gain_temp", "slope_0c_db_per_v", "Slope of the fitted line, 0 C", "dB/V"),
+    ("gain_temp", "slope_70c_db_per_v", "Slope of the fitted line, 70 C", "dB/V"),
     ("gain_temp", "drift_db", "Largest gain change 0 to 70 C, vc 0.6 to 1.05 V", "dB"),
     ("gain_temp", "drift_vc", "vc of the largest change", "V"),
 ]
@@ -357,7 +359,8 @@ def corner_table(figures):
         values = {corner: figure(figures[bench][corner], name, f"{bench} {corner}") for corner in bench_corners(bench)}
         cells = [f"{values[corner]:.4g}" if corner in values else "" for corner in CORNERS]
         result = spread(values)
-        lines.append(f"| {bench} | {about} | {name} | " + " | ".join(cells) + f" | {result.high - result.low:.3g} | {unit} |")
+        width = f"{result.high - result.low:.3g}" if len(values) == len(CORNERS) else ""
+        lines.append(f"| {bench} | {about} | {name} | " + " | ".join(cells) + f" | {width} | {unit} |")
     return "\n".join(lines)
 
 
@@ -389,8 +392,7 @@ def main():
 
     points = {corner: curve(run_folder("hd3_curve", corner)) for corner in CORNERS}
     figures = corner_figures()
-    heading = f"Figures of {SOURCE.format(commit=RUN['commit'])}"
-    text = "\n\n".join([heading, table(figures, mismatch_worst(), points), corner_table(figures)])
+    text = "\n\n".join([SOURCE.format(commit=RUN["commit"]), table(figures, mismatch_worst(), points), corner_table(figures)])
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     TABLE.write_text(text + "\n")
     print(text)

@@ -22,8 +22,15 @@ def test_missing_repeated_or_garbled_figures_fail():
         figure(figures, "input_loss_db")
     with pytest.raises(DataError, match="not a number"):
         read_figures(CASES / "run_logs_garbled")
-    with pytest.raises(DataError, match="no run.log"):
+    with pytest.raises(DataError, match="no run.log or command.log"):
         read_figures(CASES / "absent")
+
+
+def test_figures_from_a_command_bench():
+    figures = read_figures(CASES / "run_logs_command")
+    assert figure(figures, "ptat_pm_deg") == 71.97
+    assert figure(figures, "ctat_pm_deg") == 54.98
+    assert "refloop" not in figures
 
 
 @pytest.mark.parametrize("order", [1, -1])

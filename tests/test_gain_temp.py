@@ -17,6 +17,8 @@ def test_fixed_points_and_drift(run_post):
             "gain_0v8_70c_db": 28.5,
             "gain_1v0_0c_db": 40,
             "gain_1v0_70c_db": 38.5,
+            "slope_0c_db_per_v": 60,
+            "slope_70c_db_per_v": 50,
             "drift_db": 2.5,
             "drift_vc": 0.6,
         }

@@ -7,19 +7,20 @@ import numpy as np
 from vgameas.data import DataError
 
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
-LOGS = ("run.log", "post.log")
+BENCH_LOGS = ("run.log", "command.log")  # a deck's log, or a command bench's
+LOGS = (*BENCH_LOGS, "post.log")
 
 
 def read_figures(folder):
     """Figures that a run printed as 'name = number', by name, in the order printed.
 
-    The deck's own lines are in run.log and the post script's in post.log.
-    A run folder without run.log, or a figure line whose value is not a
-    finite number, fails.
+    The deck's own lines are in run.log, a command bench's in command.log and
+    the post script's in post.log. A run folder with neither bench log, or a
+    figure line whose value is not a finite number, fails.
     """
     folder = Path(folder)
-    if not (folder / "run.log").is_file():
-        raise DataError(f"{folder}: no run.log")
+    if not any((folder / name).is_file() for name in BENCH_LOGS):
+        raise DataError(f"{folder}: no run.log or command.log")
     figures = {}
     for name in LOGS:
         path = folder / name

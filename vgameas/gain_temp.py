@@ -1,7 +1,8 @@
 import numpy as np
 
 from vgameas.data import DataError, print_figure, read_table, run_file
-from vgameas.gain import FIXED_VC, gain_at
+from vgameas.gain import FIXED_VC, fit_grid, gain_at
+from vgameas.linefit import linear_span
 
 DRIFT_RANGE_V = (0.6, 1.05)  # control voltages over which the drift is judged
 COLUMNS = ["vc", "gain_0c_db", "gain_70c_db"]
@@ -35,6 +36,8 @@ def main():
         stem = name.removesuffix("_db")
         print_figure(f"{stem}_0c_db", gain_at(vc, cold_db, point))
         print_figure(f"{stem}_70c_db", gain_at(vc, hot_db, point))
+    for temp_c, gain_db in ((0, cold_db), (70, hot_db)):
+        print_figure(f"slope_{temp_c}c_db_per_v", linear_span(*fit_grid(vc, gain_db)).slope_db_per_v)
     drift_db, drift_vc = largest_change(vc, cold_db, hot_db)
     print_figure("drift_db", drift_db)
     print_figure("drift_vc", drift_vc)
