@@ -130,4 +130,4 @@ Records too long for transistors run on the model at tt: `make model-ramp` write
 | `doc/` | design review, design failures, the test-mode interface, the datasheet draft with its plots and `datasheet_plots.py` |
 | `crossings/` | configuration for the crossing runs |
 
-The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone. `psrr` (supply rejection), `overload` (recovery from a 20 mV burst at maximum gain) and `hd3_curve` (HD3 and the -40 dBc level against gain) carry no row and run only in `make datasheet`, which also takes 30 mismatch samples of `psrr` at each corner. `make datasheet` runs its benches on every core (12 minutes 46 seconds on this 8-core machine) and needs the model's ramp from `make model-ramp`.
+The benches `buffer_block`, `ctrl_block` and `stage_block` print block figures for design work. `ctrl_block`, `stage_block` and `testmode` also carry the project's own rows (M1 headroom, stage-2 tail headroom, test route drop, `trst_n` at power-up) and so run in CI; `buffer_block` runs only by hand. `stage_block` reads the stage-1 tail as a node voltage, because stage 1 is drawn and its extracted devices lose their names. `hd3_mc` is the 20 dB half of `hd3`, short enough for the 30 mismatch samples of the `hd3_mismatch` row at ss 1.62 V 0 C. The `cmfb` and `ctrlamp` benches break each loop at the gates on a labelled net, found by connection, with a series voltage source and a shunt current source (double injection), so they run the same on a schematic and on an extracted cell and keep the gate load at the break. `ctrl_block` reads its saturation margins from node voltages, against the overdrive estimated from Vmid and u. `ctrl_cell` and `stage_cell` are the benches of the two drawn blocks alone. `psrr` (supply rejection), `overload` (recovery from a 20 mV burst at maximum gain) and `hd3_curve` (HD3 and the -40 dBc level against gain) carry no row and run only in `make datasheet`, which also takes 30 mismatch samples of `psrr` at each corner. `gain_temp` (the gain curve at 0 and 70 C at one process and supply) carries no row either and runs in `make datasheet` at tt and ss 1.62 V, which also runs the law, drift and reference benches for the datasheet's temperature and reference sections. `make datasheet` runs its benches on every core (12 minutes 46 seconds on this 8-core machine) unless `DATASHEET_JOBS` sets how many run at once (21 minutes with three), and needs the model's ramp from `make model-ramp`.

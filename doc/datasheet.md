@@ -1,6 +1,6 @@
 # VGA-TGC: dB-linear variable gain amplifier, sky130
 
-Figures are from the simulation runs named in each table, all on the circuits and benches of commit 6a4ad89.
+Figures are from the simulation runs named in each table, on the circuits and benches of commit 6a4ad89, except for the gain at the ends of the control range, the temperature behaviour and the reference cell. Those come from one run of `DATASHEET_JOBS=3 make datasheet` on commit 348ce89, in which the amplifier's circuits are those of 6a4ad89 and `vga_ctrl` and `vga_stage` are drawn on shared layout helpers. That run reproduces every other figure that `make datasheet` makes, to the digits given here, and it made the plots of this datasheet.
 
 ## Description
 
@@ -43,8 +43,8 @@ Unless the table says otherwise, each figure comes from one run of `make datashe
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
-| Gain, maximum | vc = 1.4 V | 51.7 | 54.4 | 54.4 | dB | | `psrr` | ext. |
-| Gain, minimum | vc = 0.3 V | -5.3 | -1.4 | 3.5 | dB | | `hd3_curve` | ext. |
+| Gain, maximum | vc = 1.4 V | 51.7 | 54.4 | 54.4 | dB | | `gain`, run on 348ce89 | ext. |
+| Gain, minimum | vc = 0.3 V | -5.3 | -1.4 | 3.5 | dB | | `gain`, run on 348ce89 | ext. |
 | Gain span | vc = 0.3 to 1.4 V | 48.2 | 55.8 | 58.6 | dB | `gain_span` (at least 45) | `gain` | ext. |
 | Span within 1.5 dB of the fitted line | | 42.5 | 46.9 | 46.9 | dB | `gain_linear` (at least 40) | `gain` | ext. |
 | Slope of the fitted line | | 49.9 | 63.9 | 76.2 | dB/V | | `gain` | ext. |
@@ -118,6 +118,75 @@ The curves cross near vc = 0.8 V, where the five corners give 28.4 to 28.8 dB. T
 ![Gain against vc at the five corners](datasheet_gain.png)
 
 ![Gain error from the fitted line](datasheet_gain_error.png)
+
+## Temperature behaviour
+
+At a fixed `vc` the gain changes by up to 3.35 dB from 0 to 70 C, so the specification's 3 dB stretch limit on drift is missed at the ss process and supply. The change is almost all slope. The law turns about its centre, where the gain at vc = 0.8 V moves by about 0.1 dB, while the gain at 0.6 V rises by 3.0 to 3.3 dB and the gain at 1.0 V falls by 2.4 to 2.6 dB. The cause is u = sqrt(2 k I0c / K1), which rises 24 to 26 % from 0 to 70 C because I0 rises about 20 % and the NMOS mobility falls, so a given `vc` gives a smaller x when hot.
+
+The `gain_temp` bench sweeps `vc` from 0.3 to 1.4 V in 50 mV steps at 0 C and at 70 C, with the temperature set in the deck and the process and supply of the corner it runs at. It runs at tt (1.8 V) and ss (1.62 V, high R and C). It takes the largest change over every 50 mV point from vc = 0.6 to 1.05 V, which include the four control voltages of the `drift` bench. The plot shades that band. Below it the change is larger, 4.5 dB at vc = 0.4 V at tt and 4.7 dB at ss.
+
+![Gain against vc at 0 and 70 C, and its change](datasheet_drift.png)
+
+| Bench | Figure | tt 1.8 V | ss 1.62 V | Unit |
+|---|---|---|---|---|
+| `gain_temp` | Gain at vc = 0.6 V, 0 C and 70 C | 13.54, 16.53 | 11.90, 15.25 | dB |
+| `gain_temp` | Gain at vc = 0.8 V, 0 C and 70 C | 28.71, 28.64 | 28.36, 28.47 | dB |
+| `gain_temp` | Gain at vc = 1.0 V, 0 C and 70 C | 42.22, 39.66 | 42.69, 40.31 | dB |
+| `gain_temp` | Largest change over vc = 0.6 to 1.05 V | 2.99 (at 0.6 V) | 3.35 (at 0.6 V) | dB |
+| `drift` | Largest change at vc = 0.6, 0.75, 0.9 and 1.05 V | 2.99 | 3.35 | dB |
+
+The `drift` bench gives 2.97 dB at ff 1.98 V, where `gain_temp` was not run.
+
+### Law constants
+
+The fitted u and centre Vc0 come from the law fitted to the Ia/8 and Ib/8 copies of `vga_ctrl`, at 0 and 70 C from the `law_temp` bench and at tt's own 27 C from the `law` bench. The slope is that of the line fitted to the gain curve, by the `gain` bench at each of the five corners and by the `gain_temp` bench at tt at 0 and 70 C. At ss the two benches give the same slopes.
+
+| Process and supply | Temperature | u (mV) | Vc0 (V) | Slope (dB/V) |
+|---|---|---|---|---|
+| tt, 1.8 V | 0 C | 152.7 | 0.782 | 70.2 |
+| tt, 1.8 V | 27 C | 167.6 | 0.785 | 63.9 |
+| tt, 1.8 V | 70 C | 190.1 | 0.791 | 56.2 |
+| ss, 1.62 V | 0 C | 134.7 | 0.778 | 76.2 |
+| ss, 1.62 V | 70 C | 166.8 | 0.783 | 61.0 |
+| ff, 1.98 V | 0 C | 176.5 | 0.793 | 62.4 |
+| ff, 1.98 V | 70 C | 222.0 | 0.810 | 49.9 |
+
+From 0 to 70 C, u rises by 24.5 % at tt, 23.8 % at ss and 25.8 % at ff, and Vc0 by 9.4, 4.7 and 17.0 mV. The slope falls by 20.0 % at each process and supply, close to the inverse of the rise of u. Vc0 moves little only because the rise of u cancels most of the fall of the NMOS threshold. Over the five corners the slope spans -21.8 to +19.3 % of tt's, and Vc0 spans -6.7 to +25.2 mV from tt's.
+
+### Gain at fixed control voltage
+
+| vc | tt | ss 1.62 V 0 C | ss 1.62 V 70 C | ff 1.98 V 0 C | ff 1.98 V 70 C | Spread |
+|---|---|---|---|---|---|---|
+| 0.6 V | 14.95 | 11.90 | 15.25 | 15.17 | 17.83 | 5.93 dB |
+| 0.8 V | 28.79 | 28.36 | 28.47 | 28.67 | 28.49 | 0.43 dB |
+| 1.0 V | 41.23 | 42.69 | 40.31 | 40.86 | 38.28 | 4.41 dB |
+
+The gains are in dB, from the `gain` bench. The spread is least near the law's centre and grows towards both ends of the window with the spread of the slope.
+
+The figures of this section come from the run of `DATASHEET_JOBS=3 make datasheet` on commit 348ce89, which prints them by corner in `build/datasheet/figures.md`. The same command regenerates every figure and table of this section.
+
+## Reference cell
+
+`vga_ref` makes the law current I_u and a reference current I_ref. A PTAT core sets I_PTAT = ΔVBE / R1 on a 1:8 pair of the kit's vertical PNP, and a CTAT branch sets I_CTAT = VBE / R2, each loop held by its own amplifier. I_u is the sum of thirteen CTAT and six PTAT mirror units, so that it falls about 13.4 % from 0 to 70 C, the fall at which the law's fitted u stays flat. I_ref is two CTAT and three PTAT units, so that it follows a res_high_po bar of the kit and I_ref times R is flat. In the circuits of this run `vga_ref` is drawn and characterised alone, and the control stage still runs on I0 of `vga_bias`, so the law figures above are those without it.
+
+The outputs are loaded by diodes like those of the control stage (four 4/4 NMOS units for I_u and two for I_ref). The cell is extracted from its layout in every bench.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench |
+|---|---|---|---|---|---|---|---|
+| Law current I_u | | 6.70 | 8.07 | 9.62 | uA | | `ref_cell` |
+| Change of I_u from 0 to 70 C | | -13.41 | -13.38 | -13.34 | % | `ref_iu_fall` (-16 to -10.5, `vga_ref` alone) | `ref_cell` |
+| Reference current I_ref | | 1.60 | 1.80 | 2.06 | uA | | `ref_cell` |
+| Change of I_ref times R from 0 to 70 C | R a res_high_po bar | -0.087 | -0.083 | -0.073 | % | | `ref_cell` |
+| Supply current | outputs included | 15.4 | 18.0 | 21.2 | uA | | `ref_cell` |
+| I_u within 5 % of final, after vdd reaches 1.62 V | 1 us supply ramp | 8.4 | 10.8 | 14.2 | us | | `ref_startup` |
+| Highest supply current during start-up | 1 us supply ramp | 27.1 | 47.4 | 73.6 | uA | | `ref_startup` |
+| Highest supply current during start-up | 100 us supply ramp | 16.0 | 18.1 | 21.2 | uA | | `ref_startup` |
+| Phase margin, PTAT core amplifier | | 65.9 | 72.0 | 72.6 | deg | | `ref_loop` |
+| Phase margin, CTAT branch amplifier | | 50.0 | 55.0 | 61.8 | deg | | `ref_loop` |
+| Unity-gain frequency, PTAT core amplifier | | 0.30 | 0.34 | 0.39 | MHz | | `ref_loop` |
+| Unity-gain frequency, CTAT branch amplifier | | 0.30 | 0.41 | 0.53 | MHz | | `ref_loop` |
+
+After the 100 us ramp I_u is within 5 % of its final value 11.0 to 19.0 us before vdd reaches 1.62 V. After either ramp it is within 0.001 % of its final value 20 us after vdd reaches 1.62 V. The phase margins are taken by double injection at the gates on each amplifier's output net. The figures come from the same run of `make datasheet` on commit 348ce89.
 
 ## Test mode
 
