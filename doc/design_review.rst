@@ -279,7 +279,7 @@ The complete design was reviewed against the plan for a temperature-flat law (a 
      - The scaler's sizing rule missed its own 1 % and the 1 us step.
      - Serious
      - X and W at an inversion coefficient of 0.007 at the branch limit, L = 0.7 um, level-shift diodes that set the cascode gates so that the loop's drain voltages match, Y and Z fed by single units. With I_u at zero the copies stay under 1 nA and the block draws 8 to 15 uA.
-     - ``scaler_block`` at tt (work branch ``scl``, commit 95cc56b): loop error 0.52 % at 0 C and 0.73 % at 70 C, spread from floor to limit 0.80 and 1.03 %. The step is not met (V1).
+     - ``scaler_block`` at tt (work branch ``scl``, commit 95cc56b, level still from I0): loop error 0.52 % at 0 C and 0.73 % at 70 C, spread from floor to limit 0.80 and 1.03 %. With the level from I_ref the spread is 1.8 % (V6). The step is not met (V1).
    * - L5
      - The PTAT coefficient m is not 1.5.
      - Serious
@@ -289,7 +289,7 @@ The complete design was reviewed against the plan for a temperature-flat law (a 
 Review of the scaled control stage before it is drawn
 -----------------------------------------------------
 
-The control stage with the scaler and the centre converter, fed by ``vga_ref``, was reviewed by a reviewer who had no part in it and had only the specification, the plan of the temperature-flat law and the circuits of work branch ``int`` (commit 18f0ef2, the reference still summing 13 CTAT and 6 PTAT units). The reviewer ran the project's benches and decks of their own on schematics. A drawing of the stage made on the same branch at the same time passes LVS there and is not part of the amplifier. None of these faults is mended yet, so the stage stays off the amplifier, and ``signoff/pending`` lists them.
+The control stage with the scaler and the centre converter, fed by ``vga_ref``, was reviewed by a reviewer who had no part in it and had only the specification, the plan of the temperature-flat law and the circuits of work branch ``int`` (commit 18f0ef2, the reference still summing 13 CTAT and 6 PTAT units). The reviewer ran the project's benches and decks of their own on schematics. A drawing of the stage made on the same branch at the same time passes LVS there and is not part of the amplifier. Only V2 is mended since, so the stage stays off the amplifier, and ``signoff/pending`` lists the rest.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +308,8 @@ The control stage with the scaler and the centre converter, fed by ``vga_ref``, 
    * - V2
      - The scaler's source-node sink loop, broken at the gate of ``xfs``: 28.7 deg at ss 1.62 V 0 C, vc = 0.8 V; a 1 % step of its feed overshoots by 64 %.
      - Serious
-     - Not mended: more than 1 pF on ``loop_force`` or a zero below crossover, shown on the extracted cell with a row.
-     - Pending ``scaled-control-stage``.
+     - 2 pF on ``loop_force`` with about 55 kohm in series, a zero near 1.4 MHz (work branch ``int``, commit acedab1; the drawing there still has the 1 pF).
+     - The loop broken at the gate of ``xfs`` at vc = 0.4, 0.8 and 1.2 V: at least 79.8 deg at every corner (ff 1.98 V 0 C), and a 1 % step overshoots by 8 % at ss 1.62 V 0 C. Schematic only; no row yet.
    * - V3
      - 12 mismatch samples at tt: the law's centre spans 0.770 to 0.834 V, sigma 18.9 mV (I_ref 13.3 mV, the control pair and amplifier 12.8 mV, the converter 1.8 mV), about 1.2 dB of gain at fixed vc against the plan's 0.5 dB.
      - Serious
@@ -328,8 +328,8 @@ The control stage with the scaler and the centre converter, fed by ``vga_ref``, 
    * - V6
      - The ``scaler_block`` bench read 3.2 to 3.35 % of error because its ideal twin ran at I0 = 2 I_u after the Y feed moved to I_u/8.
      - Minor
-     - The twin runs at I0 = I_u (work branch ``scl``, commit 95cc56b).
-     - ``scaler_block`` at tt: 0.52 and 0.73 %.
+     - The twin ran at I0 = I_u from commit 95cc56b, but once the level came from I_ref the twin ran the stage's own scale factor, so the bench no longer measures the scaler. A copy held against 64 I_X I_ref / I_u, with an ammeter at X's input, reads 2.01 to 2.55 % at 0 C and 1.53 to 3.32 % at 70 C at tt, a spread of 1.8 % against the 1 % of L4.
+     - Not covered: the bench is to be rebuilt on that comparison.
 
 Held in the review: the control amplifier (70.8 to 81.9 deg), the reference's loops (PTAT 71 to 73 deg, CTAT 53 to 59 deg), the converter loop (70 to 77 deg), the reference's start-up (I_u within 5 % 8.6 to 13.7 us after the supply reaches 1.62 V), the whole stage from 1 us and 100 us supply ramps (bounded, supply at most 298 uA), at least 856 mV of margin at the reference's outputs at 1.62 V, and the control amplifier's tail margin (50.36 mV at ff 1.98 V 70 C against 50 mV). Not run in the review: an extracted stage, the kit's skewed corners and the whole-amplifier benches.
 

@@ -1,6 +1,6 @@
 # VGA-TGC: dB-linear variable gain amplifier, sky130
 
-Figures are from the simulation runs named in each table, on the circuits and benches of commit 6a4ad89, except for the gain at the ends of the control range, the temperature behaviour and the reference cell. Those come from one run of `DATASHEET_JOBS=3 make datasheet` on commit 348ce89, in which the amplifier's circuits are those of 6a4ad89 and `vga_ctrl` and `vga_stage` are drawn on shared layout helpers. That run reproduces every other figure that `make datasheet` makes, to the digits given here, and it made the plots of this datasheet.
+Figures are from the simulation runs named in each table. The figures that `make datasheet` makes, and every plot, come from one run of `DATASHEET_JOBS=6 make datasheet` on commit b4dadbc, whose control stage carries the branch limits at 24 I0c; rows that name commit 6a4ad89 gave the same figures, to the digits shown, in that run. The loop figures come from `signoff run signoff/vga.toml` on commit 8de1415, whose circuits are those of b4dadbc.
 
 ## Description
 
@@ -43,8 +43,8 @@ Unless the table says otherwise, each figure comes from one run of `make datashe
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
-| Gain, maximum | vc = 1.4 V | 51.7 | 54.4 | 54.4 | dB | | `gain`, run on 348ce89 | ext. |
-| Gain, minimum | vc = 0.3 V | -5.3 | -1.4 | 3.5 | dB | | `gain`, run on 348ce89 | ext. |
+| Gain, maximum | vc = 1.4 V | 51.7 | 54.4 | 54.4 | dB | | `gain` | ext. |
+| Gain, minimum | vc = 0.3 V | -5.3 | -1.4 | 3.5 | dB | | `gain` | ext. |
 | Gain span | vc = 0.3 to 1.4 V | 48.2 | 55.8 | 58.6 | dB | `gain_span` (at least 45) | `gain` | ext. |
 | Span within 1.5 dB of the fitted line | | 42.5 | 46.9 | 46.9 | dB | `gain_linear` (at least 40) | `gain` | ext. |
 | Slope of the fitted line | | 49.9 | 63.9 | 76.2 | dB/V | | `gain` | ext. |
@@ -73,7 +73,7 @@ The model reads the bandwidth 3 to 5 % high at every corner and the input noise 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
-| Supply current | highest over vc = 0 to vdd | 0.41 | 0.52 | 0.70 | mA | `supply_current` (at most 1.1, tt) | `idd` | ext. |
+| Supply current | highest over vc = 0 to vdd | 0.49 | 0.67 | 0.86 | mA | `supply_current` (at most 1.1, tt) | `idd` | ext. |
 | Bias current I0 after a 1 us and a 100 us supply ramp | | 6.17 | 8.02 | 11.35 | uA | `bias_startup` (at least 0.5) | `startup` | schematic |
 | PSRR, differential, input-referred | 1 mV on vdd at 2 MHz, vc = 1.4 V, worst of 30 mismatch samples | 36.7 | 42.5 | 48.7 | dB | | `psrr` | ext. |
 | PSRR, differential, output-referred | as above | -17.2 | -12.5 | -3.5 | dB | | `psrr` | ext. |
@@ -100,14 +100,14 @@ The bias current's start-up bench simulates `vga_bias` alone, which is a schemat
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
-| CMFB phase margin, stage 1 | worst of vc = 0.3 V, the centre and 1.4 V, H started at each rail | 54.1 | 57.1 | 62.4 | deg | `cmfb1_phase_margin` (at least 45) | `cmfb` | ext. |
-| CMFB phase margin, stage 2 | as above | 67.3 | 68.8 | 72.0 | deg | `cmfb2_phase_margin` (at least 45) | `cmfb` | ext. |
-| Control amplifier phase margin | worst of vc = 0, 0.3 V, the centre, 1.4 V and vdd | 61.8 | 65.0 | 68.2 | deg | `ctrl_amp_phase_margin` (at least 45) | `ctrlamp` | ext. |
-| Control amplifier recovery from a step | | 0.34 | 0.43 | 0.52 | us | | `ctrlamp` | ext. |
+| CMFB phase margin, stage 1 | worst of vc = 0.3 V, the centre and 1.4 V, H started at each rail | 51.9 | 57.1 | 62.4 | deg | `cmfb1_phase_margin` (at least 45) | `cmfb` | ext. |
+| CMFB phase margin, stage 2 | as above | 65.5 | 68.8 | 72.0 | deg | `cmfb2_phase_margin` (at least 45) | `cmfb` | ext. |
+| Control amplifier phase margin | worst of vc = 0, 0.3 V, the centre, 1.4 V and vdd | 60.5 | 63.9 | 67.8 | deg | `ctrl_amp_phase_margin` (at least 45) | `ctrlamp` | ext. |
+| Control amplifier recovery from a step | | 0.34 | 0.42 | 0.52 | us | | `ctrlamp` | ext. |
 
-The start-up and loop figures come from the `startup`, `ctrlamp` and `cmfb` benches of the CI run on commit 6a4ad89, since `make datasheet` does not run them. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
+The loop figures come from the `ctrlamp` and `cmfb` benches of `signoff run signoff/vga.toml` on commit 8de1415 and the start-up figures from the CI run on commit 6a4ad89, since `make datasheet` does not run them. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
 
-In the CI run on commit 6a4ad89, 30 of 30 mismatch samples held 40 dB within 1.5 dB at ss 1.62 V, 0 and 70 C (`mismatch_yield`), and 30 of 30 held HD3 at -40 dBc at ss 1.62 V 0 C (`hd3_mismatch`). The gain drifts by 2.97 to 3.35 dB from 0 to 70 C at fixed `vc` (`gain_drift`, a stretch limit of 3 dB, missed at two corners).
+In `signoff run signoff/vga.toml` on commit 8de1415, 30 of 30 mismatch samples held 40 dB within 1.5 dB at ss 1.62 V, 0 and 70 C (`mismatch_yield`), and 28 of 30 held HD3 at -40 dBc at ss 1.62 V 0 C (`hd3_mismatch`, missed against 29 of 30; the two misses, -38.5 and -38.9 dBc, come from stage 2). The gain drifts by 2.97 to 3.35 dB from 0 to 70 C at fixed `vc` (`gain_drift`, a stretch limit of 3 dB, missed at two corners).
 
 ## Control law
 
@@ -143,15 +143,15 @@ The fitted u and centre Vc0 come from the law fitted to the Ia/8 and Ib/8 copies
 
 | Process and supply | Temperature | u (mV) | Vc0 (V) | Slope (dB/V) |
 |---|---|---|---|---|
-| tt, 1.8 V | 0 C | 152.7 | 0.782 | 70.2 |
-| tt, 1.8 V | 27 C | 167.6 | 0.785 | 63.9 |
+| tt, 1.8 V | 0 C | 152.4 | 0.782 | 70.2 |
+| tt, 1.8 V | 27 C | 167.5 | 0.785 | 63.9 |
 | tt, 1.8 V | 70 C | 190.1 | 0.791 | 56.2 |
-| ss, 1.62 V | 0 C | 134.7 | 0.778 | 76.2 |
+| ss, 1.62 V | 0 C | 134.5 | 0.778 | 76.2 |
 | ss, 1.62 V | 70 C | 166.8 | 0.783 | 61.0 |
-| ff, 1.98 V | 0 C | 176.5 | 0.793 | 62.4 |
+| ff, 1.98 V | 0 C | 176.3 | 0.793 | 62.4 |
 | ff, 1.98 V | 70 C | 222.0 | 0.810 | 49.9 |
 
-From 0 to 70 C, u rises by 24.5 % at tt, 23.8 % at ss and 25.8 % at ff, and Vc0 by 9.4, 4.7 and 17.0 mV. The slope falls by 20.0 % at each process and supply, close to the inverse of the rise of u. Vc0 moves little only because the rise of u cancels most of the fall of the NMOS threshold. Over the five corners the slope spans -21.8 to +19.3 % of tt's, and Vc0 spans -6.7 to +25.2 mV from tt's.
+From 0 to 70 C, u rises by 24.7 % at tt, 24.0 % at ss and 25.9 % at ff, and Vc0 by 9.4, 4.7 and 17.0 mV. The slope falls by 20.0 % at each process and supply, close to the inverse of the rise of u. Vc0 moves little only because the rise of u cancels most of the fall of the NMOS threshold. Over the five corners the slope spans -21.8 to +19.3 % of tt's, and Vc0 spans -6.7 to +25.2 mV from tt's.
 
 ### Gain at fixed control voltage
 
@@ -163,30 +163,32 @@ From 0 to 70 C, u rises by 24.5 % at tt, 23.8 % at ss and 25.8 % at ff, and Vc0 
 
 The gains are in dB, from the `gain` bench. The spread is least near the law's centre and grows towards both ends of the window with the spread of the slope.
 
-The figures of this section come from the run of `DATASHEET_JOBS=3 make datasheet` on commit 348ce89, which prints them by corner in `build/datasheet/figures.md`. The same command regenerates every figure and table of this section.
+A control stage that runs its law on the reference's I_u, scales the stage currents by 4 I_ref / I_u and places the centre at 1.25 I_ref R'' is built on a work branch and is not in this amplifier, because its stage currents settle too slowly after a control step (see `signoff/pending`). On schematics of that stage with `vga_ref` extracted, the gain at fixed `vc` moves at most 0.30 dB from 0 to 70 C over vc = 0.4 to 1.3 V at tt, ss 1.62 V and ff 1.98 V (`drift_v`), the slope spans 60.2 to 67.3 dB/V over the five corners (63.9 at tt), and the gain at vc = 0.6, 0.8 and 1.0 V spreads 2.4, 1.0 and 0.5 dB over the corners (`gain`).
+
+The figures of this section come from the run of `DATASHEET_JOBS=6 make datasheet` on commit b4dadbc, which prints them by corner in `build/datasheet/figures.md`. The same command regenerates every figure and table of this section.
 
 ## Reference cell
 
-`vga_ref` makes the law current I_u and a reference current I_ref. A PTAT core sets I_PTAT = ΔVBE / R1 on a 1:8 pair of the kit's vertical PNP, and a CTAT branch sets I_CTAT = VBE / R2, each loop held by its own amplifier. I_u is the sum of thirteen CTAT and six PTAT mirror units, so that it falls about 13.4 % from 0 to 70 C, the fall at which the law's fitted u stays flat. I_ref is two CTAT and three PTAT units, so that it follows a res_high_po bar of the kit and I_ref times R is flat. In the circuits of this run `vga_ref` is drawn and characterised alone, and the control stage still runs on I0 of `vga_bias`, so the law figures above are those without it.
+`vga_ref` makes the law current I_u and a reference current I_ref. A PTAT core sets I_PTAT = ΔVBE / R1 on a 1:8 pair of the kit's vertical PNP, and a CTAT branch sets I_CTAT = VBE / R2, each loop held by its own amplifier. I_u is nineteen CTAT mirror units less ten NMOS sinks of I_PTAT / 8, so that it falls about 26 % from 0 to 70 C, the fall that holds the gain flat with a control stage scaled by I_ref / I_u. I_ref is two CTAT and three PTAT units, so that it follows a res_high_po bar of the kit and I_ref times R is flat. In the circuits of this run `vga_ref` is drawn and characterised alone, and the control stage still runs on I0 of `vga_bias`, so the law figures above are those without it.
 
 The outputs are loaded by diodes like those of the control stage (four 4/4 NMOS units for I_u and two for I_ref). The cell is extracted from its layout in every bench.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench |
 |---|---|---|---|---|---|---|---|
-| Law current I_u | | 6.70 | 8.07 | 9.62 | uA | | `ref_cell` |
-| Change of I_u from 0 to 70 C | | -13.41 | -13.38 | -13.34 | % | `ref_iu_fall` (-16 to -10.5, `vga_ref` alone) | `ref_cell` |
+| Law current I_u | | 6.03 | 8.09 | 10.18 | uA | | `ref_cell` |
+| Change of I_u from 0 to 70 C | | -26.55 | -26.47 | -26.38 | % | `ref_iu_fall` (-35 to -18, `vga_ref` alone) | `ref_cell` |
 | Reference current I_ref | | 1.60 | 1.80 | 2.06 | uA | | `ref_cell` |
 | Change of I_ref times R from 0 to 70 C | R a res_high_po bar | -0.087 | -0.083 | -0.073 | % | | `ref_cell` |
-| Supply current | outputs included | 15.4 | 18.0 | 21.2 | uA | | `ref_cell` |
-| I_u within 5 % of final, after vdd reaches 1.62 V | 1 us supply ramp | 8.4 | 10.8 | 14.2 | us | | `ref_startup` |
-| Highest supply current during start-up | 1 us supply ramp | 27.1 | 47.4 | 73.6 | uA | | `ref_startup` |
-| Highest supply current during start-up | 100 us supply ramp | 16.0 | 18.1 | 21.2 | uA | | `ref_startup` |
-| Phase margin, PTAT core amplifier | | 65.9 | 72.0 | 72.6 | deg | | `ref_loop` |
-| Phase margin, CTAT branch amplifier | | 50.0 | 55.0 | 61.8 | deg | | `ref_loop` |
-| Unity-gain frequency, PTAT core amplifier | | 0.30 | 0.34 | 0.39 | MHz | | `ref_loop` |
-| Unity-gain frequency, CTAT branch amplifier | | 0.30 | 0.41 | 0.53 | MHz | | `ref_loop` |
+| Supply current | outputs included | 16.1 | 19.4 | 23.1 | uA | | `ref_cell` |
+| I_u within 5 % of final, after vdd reaches 1.62 V | 1 us supply ramp | 8.8 | 11.5 | 15.0 | us | | `ref_startup` |
+| Highest supply current during start-up | 1 us supply ramp | 33.1 | 54.6 | 84.5 | uA | | `ref_startup` |
+| Highest supply current during start-up | 100 us supply ramp | 16.8 | 19.6 | 23.3 | uA | | `ref_startup` |
+| Phase margin, PTAT core amplifier | | 64.6 | 69.1 | 70.0 | deg | | `ref_loop` |
+| Phase margin, CTAT branch amplifier | | 53.1 | 57.6 | 63.9 | deg | | `ref_loop` |
+| Unity-gain frequency, PTAT core amplifier | | 0.36 | 0.41 | 0.48 | MHz | | `ref_loop` |
+| Unity-gain frequency, CTAT branch amplifier | | 0.28 | 0.39 | 0.50 | MHz | | `ref_loop` |
 
-After the 100 us ramp I_u is within 5 % of its final value 11.0 to 19.0 us before vdd reaches 1.62 V. After either ramp it is within 0.001 % of its final value 20 us after vdd reaches 1.62 V. The phase margins are taken by double injection at the gates on each amplifier's output net. The figures come from the same run of `make datasheet` on commit 348ce89.
+After the 100 us ramp I_u is within 5 % of its final value 10.8 to 18.6 us before vdd reaches 1.62 V. After either ramp it is within 0.001 % of its final value 20 us after vdd reaches 1.62 V. The phase margins are taken by double injection at the gates on each amplifier's output net. The figures come from the same run of `make datasheet` on commit b4dadbc. Under mismatch (10 seeded samples at ss 1.62 V 0 C, an earlier sizing of the same cell) sigma of I_u was 0.93 % and of I_ref 2.4 %, which is about 19 mV of a centre placed from I_ref, larger than the 15 mV budget of the centre.
 
 ## Test mode
 
@@ -220,17 +222,20 @@ The kit has no slow view at 1.62 V or fast view at 1.98 V, so the nearest views 
 
 | Cell | Size | Area | State |
 |---|---|---|---|
-| `vga_ctrl` | 140.3 x 131.2 um | 18,400 um² | drawn, DRC and LVS clean in its own configuration |
+| `vga_ctrl` | 146.6 x 131.1 um | 19,200 um² | drawn, DRC and LVS clean in its own configuration |
 | `vga_stage` | 138.2 x 80.8 um | 11,200 um² | drawn, DRC and LVS clean in its own configuration |
+| `vga_ref` | 222.6 x 108.3 um | 24,100 um² | drawn, DRC and LVS clean in its own configuration, not yet in the amplifier |
 | `vga_couple_in` | | 9,800 um² of MIM | schematic |
 | two `vga_couple` | | 4,100 um² of MIM | schematic |
 | `vga_stage2`, `vga_buffer`, `vga_bias`, `vga_test` | | | schematic |
 
-The sizes are the bounding boxes of `build/gds/vga_ctrl.gds` and `build/gds/vga_stage.gds` from `make layout`. The whole macro's area is not known until the remaining cells are drawn. M1, M2 and the Vmid replica are one common-centroid row with end dummies, and the stage pair is interleaved ABBA with end dummies. The pictures are made by `layout/png.py` (`make plots`).
+The sizes are the bounding boxes of the GDS files that `make layout` writes under `build/gds/`. All three are drawn on the shared helpers of `layout/lib.tcl`. The whole macro's area is not known until the remaining cells are drawn. M1, M2 and the Vmid replica are one common-centroid row with end dummies, and the stage pair is interleaved ABBA with end dummies. The reference's PNPs are a 5 x 5 array with the single unit in the middle and a ring of dummies, and R1 stands amid R2's bars. The pictures are made by `layout/png.py` (`make plots`).
 
 ![vga_ctrl layout](vga_ctrl_layout.png)
 
 ![vga_stage layout](vga_stage_layout.png)
+
+![vga_ref layout](vga_ref_layout.png)
 
 ## Application notes
 
