@@ -308,7 +308,7 @@ The control stage with the scaler and the centre converter, fed by ``vga_ref``, 
    * - V2
      - The scaler's source-node sink loop, broken at the gate of ``xfs``: 28.7 deg at ss 1.62 V 0 C, vc = 0.8 V; a 1 % step of its feed overshoots by 64 %.
      - Serious
-     - 2 pF on ``loop_force`` with about 55 kohm in series, a zero near 1.4 MHz (work branch ``int``, commit acedab1; the drawing there still has the 1 pF).
+     - 2 pF on ``loop_force`` with about 55 kohm in series, a zero near 1.4 MHz (work branch ``int``, commit acedab1, drawn at a1fb1bf).
      - The loop broken at the gate of ``xfs`` at vc = 0.4, 0.8 and 1.2 V: at least 79.8 deg at every corner (ff 1.98 V 0 C), and a 1 % step overshoots by 8 % at ss 1.62 V 0 C. Schematic only; no row yet.
    * - V3
      - 12 mismatch samples at tt: the law's centre spans 0.770 to 0.834 V, sigma 18.9 mV (I_ref 13.3 mV, the control pair and amplifier 12.8 mV, the converter 1.8 mV), about 1.2 dB of gain at fixed vc against the plan's 0.5 dB.
