@@ -303,7 +303,7 @@ The control stage with the scaler and the centre converter, fed by ``vga_ref``, 
    * - V1
      - ``ctrl_step``: the copies settle in 9.83 us at tt, 12.12 us at ss 1.62 V 0 C, 11.42 us at ss 1.62 V 70 C, 8.29 and 7.98 us at ff 1.98 V, against the ``ctrl_settle`` row's 1 us. The copy that ends near the branch floor creeps with a single time constant of 1.4 to 2.2 us.
      - Serious
-     - Not mended. The slow node is the scaled PMOS mirror's two-unit diode, which carries Ib_s/16 (72 nA at the floor) into the gates of 82 units of 10/1, and the X/W gate node behind it. Three attempts, in ``doc/failures.md``: a follower on the X/W gates (8.8 us), a smaller output mirror (3.0 us), a two-step output mirror (1.45 us at tt, 1.22 us at ss 1.62 V 0 C, 34 uA more and a 1.11 % loop error).
+     - Not mended. The slow node is the scaled PMOS mirror's two-unit diode, which carries Ib_s/16 (72 nA at the floor) into the gates of 82 units of 10/1, and the X/W gate node behind it. Seven attempts, in ``doc/failures.md``, among them a follower on the X/W gates (8.8 us), a two-step output mirror (1.45 us at tt, 1.22 us at ss 1.62 V 0 C, 34 uA more), a small two-step mirror on short loop devices (1.01 us at tt with a 7 % bend of the copy) and a standing current subtracted at the output (2.1 us at tt, worse error and mismatch).
      - Pending ``scaled-control-stage``.
    * - V2
      - The scaler's source-node sink loop, broken at the gate of ``xfs``: 28.7 deg at ss 1.62 V 0 C, vc = 0.8 V; a 1 % step of its feed overshoots by 64 %.
@@ -329,7 +329,7 @@ The control stage with the scaler and the centre converter, fed by ``vga_ref``, 
      - The ``scaler_block`` bench read 3.2 to 3.35 % of error because its ideal twin ran at I0 = 2 I_u after the Y feed moved to I_u/8.
      - Minor
      - The twin ran at I0 = I_u from commit 95cc56b, but once the level came from I_ref the twin ran the stage's own scale factor, so the bench no longer measures the scaler. A copy held against 64 I_X I_ref / I_u, with an ammeter at X's input, reads 2.01 to 2.55 % at 0 C and 1.53 to 3.32 % at 70 C at tt, a spread of 1.8 % against the 1 % of L4.
-     - Not covered: the bench is to be rebuilt on that comparison.
+     - ``scaler_block`` rebuilt on that comparison (work branch ``int``, commit 922f462), with the copies held against 64 I_X I_ref / I_u at 0 and 70 C: 1.63 to 4.33 % at the five corners against the 1 % of L4, not yet met.
 
 Held in the review: the control amplifier (70.8 to 81.9 deg), the reference's loops (PTAT 71 to 73 deg, CTAT 53 to 59 deg), the converter loop (70 to 77 deg), the reference's start-up (I_u within 5 % 8.6 to 13.7 us after the supply reaches 1.62 V), the whole stage from 1 us and 100 us supply ramps (bounded, supply at most 298 uA), at least 856 mV of margin at the reference's outputs at 1.62 V, and the control amplifier's tail margin (50.36 mV at ff 1.98 V 70 C against 50 mV). Not run in the review: an extracted stage, the kit's skewed corners and the whole-amplifier benches.
 

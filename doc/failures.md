@@ -169,10 +169,12 @@ The control step takes 9.8 us at tt and 12.1 us at ss 1.62 V 0 C (`ctrl_step`). 
 
 **A two-step output mirror brought the step to 1.45 us at tt and 1.22 us at ss 1.62 V 0 C.** W fed a two-unit diode whose eight-unit copy drove an NMOS fold, and the fold drew 8 I_W through a 16-unit diode on the output gates, with the level shifts and cascodes at one unit (four for Y and Z). The followed gate node then limits the step, decaying with about 0.3 us at the floor, because the follower passes only about 1/(n + 1) of the loop gain and the level-shift node above it still carries about 0.3 pF. The variant draws 34 uA more at vc = 1.4 V at tt and its scaler error rose to 1.11 % at 70 C. Not kept.
 
-The attempts below were judged on two scratch decks as well as `ctrl_step`. The first sweeps vc at 0 and 70 C and holds the copy into the stage against its ideal, 64 I_X I_ref / I_u, with I_X read by an ammeter at the input of X, so it takes in the loop, the feeds and the output mirror. The clean design reads 2.01 to 2.55 % at 0 C and 1.53 to 3.32 % at 70 C at tt, a spread of 1.8 %. The `scaler_block` bench cannot give this figure any more: since the level comes from I_ref, its twin runs the same scale factor as the stage under test, so it prints the ratio I0/I_u as an error (21.5 % at 0 C, tt) and a bend of 0.04 %.
+The attempts below were judged on two scratch decks as well as `ctrl_step`. The first sweeps vc at 0 and 70 C and holds the copy into the stage against its ideal, 64 I_X I_ref / I_u, with I_X read by an ammeter at the input of X, so it takes in the loop, the feeds and the output mirror. The clean design reads 2.01 to 2.55 % at 0 C and 1.53 to 3.32 % at 70 C at tt, a spread of 1.8 %. Until it was rebuilt, the `scaler_block` bench could not give this figure, because its twin ran the same scale factor as the stage under test once the level came from I_ref, so it printed the ratio I0/I_u as an error (21.5 % at 0 C, tt) and a bend of 0.04 %. The twin is gone and `scaler_block` now holds all four copies against 64 I_X I_ref / I_u, with I_X the drain current of X. It reads 2.60 % worst (spread 0.59 %) at 0 C and 3.50 % (spread 1.93 %) at 70 C at tt (`scaler_block`, tt).
 
 **Loop devices at L = 0.15 um held the scaler error only to 4 to 11 %.** Keeping W/L and cutting L from 0.7 to 0.15 um took the X and W gate node from about 8 us to about 2 us, and `ctrl_step` at tt to 8.9 us, where the scaled mirror was left as the slow node. But the end-to-end error spread to 4.4 to 8.7 % at 0 C and 5.0 to 10.7 % at 70 C, because barrier lowering and the short device's subthreshold slope no longer cancel around the loop. At L = 0.35 um the spread is 2.30 to 3.06 % at 0 C and 1.77 to 3.73 % at 70 C, close to the clean design, but its gate node is only about four times faster.
 
 **A two-step output mirror of small devices settled in 1.01 us at tt but bent the copy by 7 %.** W fed a two-unit PMOS diode whose four-unit copy drove a two-unit NMOS fold, and the fold's eight-unit copy drew 8 I_W from a 16-unit diode on the output gates, a diode share of 1/6, with the outputs at a quarter of their area. With 2/0.5, 1/0.5 and 5/0.5 devices on the L = 0.15 um loop, `ctrl_step` gave 1.01 us at tt, and 1.23 us with 2/1, 1/2 and 5/1. Each copy in the chain stands at another drain voltage than its diode, and in weak inversion at the floor that moves the ratio, so the mirror alone added 7.1 % at the floor and 0.0 to 0.2 % at the limit (0 C, tt). On the L = 0.35 um loop the step took 2.27 us. A mirror that is both fast and flat needs the copies' drain voltages matched at the floor, which the cascodes of this supply leave no room for at ss 1.62 V.
 
 **The sink loop had 26 deg of phase margin at ss 1.62 V 0 C.** The loop was broken at the gate of xfs with a 1 GH inductor and driven through 1 F, at vc = 0.4, 0.8 and 1.2 V. With 1 pF alone on loop_force, crossover at 2 MHz lay on the second pole of the source node, and a step of 9 nA into loop_force (1 % of the Z feed) overshot by 83 % at ss 1.62 V 0 C, vc = 0.8 V. Fix: 2 pF with about 55 kohm in series, a zero near 1.4 MHz. The margin is then at least 80 deg at every corner (79.8 deg at ff 1.98 V 0 C, vc = 0.8 V), crossover stays at 1.0 to 2.7 MHz and the step overshoots by 8 %. 3 pF alone gave 60 deg with crossover at 0.85 MHz, and 1 pF with 100 kohm gave 50 deg.
+
+**A standing current at the scaler's inputs brought the step only to 2.2 us at tt.** Each X was fed Is = I_ref/2 (two units off the I_ref/2 diode, about 15 times X's floor current at tt) on top of Ia/16, and a third branch of X, W, level shift, cascode and two-unit PMOS diode, fed Is alone on the shared source node, was copied one to one into an NMOS diode whose 16-unit sinks took 16 k Is from each stage copy (8 k Is from each test fold). `ctrl_step` at tt gave 2.54 us, 2.55 us with Is = I_ref and 2.09 us with Is = 2 I_ref, and 2.19 us with Is = I_ref/2 and the base resistor cut to l = 20 so that the base sits near 0.1 V again. The nodes are fast, but at the floor the copy is the difference of two currents 15 times larger, so the W gate-source voltage must settle within about 25 uV. The base node (the base resistor with every X and Y source on it) creeps for about 2 us after the edge and the source node follows it through the sink loop, leaving W's gate-source voltage 0.14 mV (6 % of the floor copy) from its final value 1 us after the edge. With 2 I_ref the standing sink's gate moved 0.3 mV under the drains of its 160 units and pulled the floor copy 1.5 % below its final value. The same variant (Is = I_ref/2, l = 20) reads 2.84 % worst with a spread of 3.08 % at 0 C and 5.19 % with 6.23 % at 70 C at tt (`scaler_block` with I_X less Is), draws 0.700 mA against 0.634 mA (`idd`, tt), and its copies read up to 10.7 uA with I_u and I_ref at zero, which was not traced. Its mismatch is worse still: the Is copies, W of the third branch against W, and the three mirrors of the subtraction each land 15 times larger at the floor, so a copy of σ 0.5 % becomes 7.5 % of Ib there. Not kept.
