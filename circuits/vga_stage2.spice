@@ -10,7 +10,7 @@ xmpp outn gp tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=6
 xmpn outp gn tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * LOADS
-xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24   ; 7/32 of Ib, four 1.25/0.6 unit fingers; the share places the HD3 null at the 20 dB point
+xmlp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24   ; 3/16 of Ib, four 1.25/0.6 unit fingers; the share places the HD3 null at the 20 dB point
 xmln outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 
 * IA/2 SOURCES
@@ -24,15 +24,15 @@ xmkp outp ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22
 xmkn outn ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * CMFB SENSE AND FOLD
-xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.6 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16   ; two fingers, half a load
-xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.6 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; the fold makes the loop negative
+xmsep sn outp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24   ; a whole load, since sense-load offset moves the HD3 null
+xmsen sn outn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+xmnf sn sn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   ; the fold makes the loop negative; 2:1 into H keeps the loop gain
 xmnh h sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; long for gain at H
 
 * CMFB REFERENCE
 xmrb pr ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9   ; Ib/4
-xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.6 nf=16 ad=2.9 as=3.2625 pd=24.64 ps=27.72   ; Ib/4 in 16 fingers
-xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=0.6 nf=14 ad=2.5375 as=2.5375 pd=21.56 ps=21.56   ; 7/32 of Ib, what the four sense fingers carry when the loads are right
+xmpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22   ; Ib/4 in 16 fingers, long for matching
+xmph h pr vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06   ; 3/16 of Ib, one load current once the loop settles
 xch h vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, dominant pole of the loop
 
 * TRIM
