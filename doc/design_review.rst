@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R18
      - HD3 failed under mismatch at ss 1.62 V 0 C: 4 of 8 samples missed -40 dBc, with the load share resting on single 1.25 um fingers.
      - Serious
-     - The loads, sense copies and reference of each stage are built from one unit finger (1.25/1.05 in stage 1, 1.25/0.6 in stage 2), the input mirrors, tail and sinks from a 2/2 unit, and the stage-2 share re-centred (7/32 of Ib). A scratch bench that read device currents in 30 samples at ss 1.62 V 0 C gave a share sigma of 7.0 % in stage 1 and 5.4 % in stage 2, before the last share change, not the 2 % aimed for. The rest of the spread follows the control stage's Ia/Ib at fixed vc. The -46 dBc design target holds at tt and ss 1.62 V 70 C (-47.3 and -48.4 dBc), not at ss 1.62 V 0 C, ff 1.98 V 0 C and ff 1.98 V 70 C (-43.4, -44.0 and -44.7 dBc).
-     - ``hd3_mismatch`` row, 30 of 30 samples at ss 1.62 V 0 C (schematic of the final sizes, worst -40.1 dBc, and in the extracted run). ``hd3`` row -43.4 dBc worst, extracted.
+     - The loads, sense copies and reference of each stage are built from one unit finger (1.25/1.05 in stage 1, 1.25/0.6 in stage 2), the input mirrors, tail and sinks from a 2/2 unit, and the stage-2 share re-centred (7/32 of Ib). A scratch bench that read device currents in 30 samples at ss 1.62 V 0 C gave a share sigma of 7.0 % in stage 1 and 5.4 % in stage 2, before the last share change, not the 2 % aimed for. The rest of the spread follows the control stage's Ia/Ib at fixed vc. The -46 dBc design target holds at tt and ss 1.62 V 70 C (-47.3 and -48.4 dBc), not at ss 1.62 V 0 C, ff 1.98 V 0 C and ff 1.98 V 70 C (-43.4, -44.0 and -44.7 dBc). Later the stage-2 reference pair went to L = 2 um, each sense copy to a whole load with a 2:1 fold, the buffer followers to body on source in isolated p-wells (buffer gain 0.84 to 0.98) and the share to 3/16 of Ib. The -46 dBc target then holds at every corner but ff 1.98 V 0 C (-49.0 at tt, -47.0 at ss 1.62 V 0 C, -50.9 at ss 1.62 V 70 C, -45.4 at ff 1.98 V 0 C and -46.4 dBc at ff 1.98 V 70 C).
+     - ``hd3_mismatch`` row, 30 of 30 samples at ss 1.62 V 0 C extracted (worst -43.1 dBc) and with ``vga_ctrl`` as a schematic (worst -44.0 dBc), on commit dc80d10. ``hd3`` row -45.4 dBc worst, extracted.
    * - R19
      - Wiring capacitance on the stage outputs moves HD3 across its limit (+20 fF gave -39.8 dBc).
      - Serious

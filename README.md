@@ -1,6 +1,6 @@
 # dB-linear TGC amplifier, sky130
 
-A variable gain amplifier IP for the time-gain compensation stage of a wearable ultrasound receiver. Its gain in dB is a straight line in one control voltage `vc`, over more than 40 dB, between a 200 ohm differential LNA and a 2 pF ADC sampling load per side, on 1.62 to 1.98 V from 0 to 70 C. A square-law control stage turns `vc` into two currents Ia and Ib whose ratio approximates an exponential (the law of *A 95-dB Linear Low-Power Variable Gain Amplifier*, Duong et al., section II). Two fully differential gain stages, each an NMOS pair on Ia with diode-connected PMOS loads on Ib, follow it, and NMOS source followers drive the ADC. The stages couple through MIM capacitors, and each has its own current-mode common-mode loop. A test pin can carry the internal currents and common-mode levels.
+A variable gain amplifier IP for the time-gain compensation stage of a wearable ultrasound receiver. Its gain in dB is a straight line in one control voltage `vc`, over more than 40 dB, between a 200 ohm differential LNA and a 2 pF ADC sampling load per side, on 1.62 to 1.98 V from 0 to 70 C. A square-law control stage turns `vc` into two currents Ia and Ib whose ratio approximates an exponential (the law of *A 95-dB Linear Low-Power Variable Gain Amplifier*, Duong et al., section II). Two fully differential gain stages, each an NMOS pair on Ia with diode-connected PMOS loads on Ib, follow it, and NMOS source followers, each in an isolated p-well on deep n-well with its body on its source, drive the ADC. The stages couple through MIM capacitors, and each has its own current-mode common-mode loop. A test pin can carry the internal currents and common-mode levels.
 
 The control voltage reaches the square-law pair scaled by 0.36 about a centre of 0.78 to 0.81 V, through a resistor string around an inverting amplifier that holds the two control gates symmetric about Vmid, so the fitted 40 dB window spans 0.65 to 0.89 V of `vc` over the corners, at 50 to 76 dB/V. The k of the law is a mirror ratio of 3.
 
@@ -8,7 +8,7 @@ Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ```
           vga_couple_in     vga_stage        vga_couple     vga_stage2      vga_couple    vga_buffer
- inp/inn ──┤C├─┬──────[ gm(Ia) / gd(Ib/12) ]──┤C├─┬──[ gm(Ia) / gd(7Ib/32) ]──┤C├─┬──[ NMOS SF ]── outp/outn
+ inp/inn ──┤C├─┬──────[ gm(Ia) / gd(Ib/12) ]──┤C├─┬──[ gm(Ia) / gd(3Ib/16) ]──┤C├─┬──[ NMOS SF ]── outp/outn
    10 pF       R to vicm1   CMFB, replica       R to vicm2  CMFB, replica       R to vb        2 pF each
                   │            ▲  ▲                           ▲  ▲
  t_short ─── vga_test          │  └─────────── Ib/8 ──────────┘  │
@@ -20,24 +20,24 @@ Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from the clean-clone run of `.ci/run` named under Set-up and use (its `signoff run signoff/vga.toml`, which ends in SIGNOFF OPEN: every locked row is met and the one missed project row, `hd3_mismatch`, is listed in `signoff/pending`). In every transistor row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics; `vga_ref` is drawn and extracted but not yet part of the amplifier. Model agreement compares the Verilog-A model with those transistors, and the controller rows come from its RTL in Icarus and from its routed layout.
+Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from `signoff sim signoff/vga.toml BENCH`, one bench at a time at every corner and with each row's mismatch samples, on commit dc80d10 (the benches `hd3`, `hd3_mc`, `response`, `noise`, `idd`, `gain`, `tgc`, `cmfb`, `stage_block`, `testmode`, `testmode_logic`, `law`, `model` and `drift`). The other rows are from the clean-clone run of `.ci/run` named under Set-up and use, whose blocks they do not include. Every locked row and every project row is met, apart from the stretch row `gain_drift`, which gates nothing. In every transistor row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics; `vga_ref` is drawn and extracted but not yet part of the amplifier. Model agreement compares the Verilog-A model with those transistors, and the controller rows come from its RTL in Icarus and from its routed layout.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
 | Gain span at 2 MHz | at least 45 dB | 48.2 dB | ff 1.98 V 70 C | met |
 | Span within 1.5 dB of a line | at least 40 dB | 42.5 dB | ff 1.98 V 70 C | met |
-| Bandwidth at maximum gain | at least 5 MHz | 6.28 MHz | ss 1.62 V 70 C | met |
+| Bandwidth at maximum gain | at least 5 MHz | 6.08 MHz | ss 1.62 V 70 C | met |
 | High-pass corner | at most 200 kHz | 125 kHz | ff 1.98 V 0 C | met |
 | Input noise, 1 MHz, maximum gain | at most 12 nV/rtHz | 11.4 nV/rtHz | ss 1.62 V 70 C | met |
-| HD3, 200 mVpp out, 2 MHz, 20 dB | at most -40 dBc | -43.4 dBc | ss 1.62 V 0 C | met |
+| HD3, 200 mVpp out, 2 MHz, 20 dB | at most -40 dBc | -45.4 dBc | ff 1.98 V 0 C | met |
 | Supply current, any `vc` | at most 1.1 mA (tt) | 0.67 mA | tt | met |
 | Mismatch, 30 samples, ss 0 and 70 C | 29 of 30 | 30 of 30 | both | met |
 | Time-gain ramp envelope span | at least 40 dB | 46.7 dB | ff 1.98 V 70 C | met |
 | CMFB phase margin, stage 1 and 2 | at least 45 deg | 51.9 deg | ss 1.62 V 0 C | met |
 | Control amplifier phase margin | at least 45 deg | 60.5 deg | ff 1.98 V 0 C | met |
 | Bias current after supply ramps | at least 0.5 uA | 6.17 uA | ss 1.62 V 0 C | met |
-| Gain drift 0 to 70 C (stretch) | at most 3 dB | 3.35 dB | ss 1.62 V | missed |
-| Model agreement over the linear window | at most 1 dB | 0.33 dB | ss 1.62 V 0 C | met |
+| Gain drift 0 to 70 C (stretch) | at most 3 dB | 3.32 dB | ss 1.62 V | missed |
+| Model agreement over the linear window | at most 1 dB | 0.29 dB | ss 1.62 V 0 C | met |
 | Controller bench failures | 0 | 0 | Icarus | met |
 | Controller outputs unknown after reset | 0 | 0 | Icarus | met |
 | Controller routing violations | 0 | 0 | stock flow | met |
@@ -49,7 +49,7 @@ The project's own rows, from the same run:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Width of the fitted window in `vc` | at least 0.6 V | 0.65 V | ss 1.62 V 0 C |
-| HD3 under mismatch, 30 samples | 29 of 30 at -40 dBc | 28 of 30, missed (pending) | ss 1.62 V 0 C |
+| HD3 under mismatch, 30 samples | 29 of 30 at -40 dBc | 30 of 30, worst -43.1 dBc | ss 1.62 V 0 C |
 | M1 saturation margin at x = 1 | at least 50 mV | 261 mV | ss 1.62 V 0 C |
 | Ia and Ib copies within 1 % after 0.3 to 1.4 V and back | at most 1 us | 0.97 us | ss 1.62 V 0 C |
 | Control amplifier tail margin | at least 50 mV | 78 mV | ff 1.98 V 0 C |
@@ -65,9 +65,9 @@ The project's own rows, from the same run:
 
 The controller is a SystemVerilog RTL (`logic/vga_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow, and `testmode_logic` runs it in Icarus through ngspice's `d_cosim` against the transistors; its interface is in `doc/test_mode.md`.
 
-At maximum gain the output reaches -40 dBc HD3 at 97 to 132 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 0.7 to 1.2 us, and the output's baseline is within a tenth of the tone after 4.7 to 9.2 us (`tgc` bench, `recovery_us`), so the 5 us target is missed at three corners. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target. The planted faults `cmfb_no_fold` (circuit), `bias_copy_half` (circuit, moves I0 of the model), `pair_dummy_on_outp` (layout), `ptat_resistor_to_vss` (layout of the reference) and `ctrl_lsb_first` (logic) are each caught in that run. The datasheet is `doc/datasheet.md`.
+At maximum gain the output reaches -40 dBc HD3 at 115 to 152 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 0.7 to 1.2 us, and the output's baseline is within a tenth of the tone after 4.7 to 9.2 us (`tgc` bench, `recovery_us`), so the 5 us target is missed at three corners. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target. The planted faults `cmfb_no_fold` (circuit), `bias_copy_half` (circuit, moves I0 of the model), `pair_dummy_on_outp` (layout), `ptat_resistor_to_vss` (layout of the reference) and `ctrl_lsb_first` (logic) are each caught in that run. The datasheet is `doc/datasheet.md`.
 
-The gain at a fixed `vc` still drifts by 2.97 to 3.35 dB from 0 to 70 C, because the control law's current follows I0 of the beta multiplier. The cure is built but not yet in the amplifier. `vga_ref` (a bandgap on the kit's vertical PNP) delivers a law current I_u of nineteen CTAT units less ten PTAT units, falling 26 % from 0 to 70 C, and a reference current I_ref. A control stage that runs its law on I_u, scales the stage currents by 4 I_ref / I_u in a weak-inversion translinear loop and places the law's centre at 1.25 I_ref R'' holds the gain at fixed `vc` within 0.30 dB from 0 to 70 C at tt, ss 1.62 V and ff 1.98 V, the slope within 6 % of tt and the centre within 2 mV of 0.809 V over the corners. That stage is drawn on the work branch `int` (LVS clean), but its stage currents take 8 to 13 us to settle after a control step against the 1 us of `ctrl_settle`, and its scaler's error is 1.6 to 4.3 % against 1 %, so it stays off the amplifier. `signoff/pending` and `doc/design_review.rst` give the figures.
+The gain at a fixed `vc` still drifts by 2.97 to 3.32 dB from 0 to 70 C, because the control law's current follows I0 of the beta multiplier. The cure is built but not yet in the amplifier. `vga_ref` (a bandgap on the kit's vertical PNP) delivers a law current I_u of nineteen CTAT units less ten PTAT units, falling 26 % from 0 to 70 C, and a reference current I_ref. A control stage that runs its law on I_u, scales the stage currents by 4 I_ref / I_u in a weak-inversion translinear loop and places the law's centre at 1.25 I_ref R'' holds the gain at fixed `vc` within 0.30 dB from 0 to 70 C at tt, ss 1.62 V and ff 1.98 V, the slope within 6 % of tt and the centre within 2 mV of 0.809 V over the corners. That stage is drawn on the work branch `int` (LVS clean), but its stage currents take 8 to 13 us to settle after a control step against the 1 us of `ctrl_settle`, and its scaler's error is 1.6 to 4.3 % against 1 %, so it stays off the amplifier. `signoff/pending` and `doc/design_review.rst` give the figures.
 
 ## Layout
 
@@ -107,13 +107,13 @@ The `model` bench takes every constant from simulations of single blocks at the 
 
 | Corner | gain_error_db | Window | bw, transistors / model | en at 1 MHz, transistors / model |
 |---|---|---|---|---|
-| tt | 0.21 dB | 0.325 to 1.10 V | 7.36 / 7.64 MHz | 10.12 / 10.17 nV/rtHz |
-| ss 1.62 V 0 C | 0.25 dB | 0.40 to 1.05 V | 6.39 / 6.73 MHz | 9.81 / 9.85 nV/rtHz |
-| ss 1.62 V 70 C | 0.23 dB | 0.30 to 1.125 V | 6.28 / 6.53 MHz | 11.43 / 11.47 nV/rtHz |
-| ff 1.98 V 0 C | 0.19 dB | 0.325 to 1.125 V | 9.24 / 9.54 MHz | 9.42 / 9.50 nV/rtHz |
-| ff 1.98 V 70 C | 0.17 dB | 0.30 to 1.20 V | 9.30 / 9.56 MHz | 11.23 / 11.28 nV/rtHz |
+| tt | 0.19 dB | 0.325 to 1.10 V | 7.10 / 7.33 MHz | 10.12 / 10.17 nV/rtHz |
+| ss 1.62 V 0 C | 0.29 dB | 0.40 to 1.05 V | 6.55 / 6.81 MHz | 9.44 / 9.49 nV/rtHz |
+| ss 1.62 V 70 C | 0.20 dB | 0.325 to 1.10 V | 6.08 / 6.29 MHz | 11.43 / 11.47 nV/rtHz |
+| ff 1.98 V 0 C | 0.18 dB | 0.325 to 1.125 V | 8.90 / 9.15 MHz | 9.42 / 9.50 nV/rtHz |
+| ff 1.98 V 70 C | 0.16 dB | 0.30 to 1.20 V | 8.97 / 9.17 MHz | 11.23 / 11.28 nV/rtHz |
 
-These figures are from `signoff sim signoff/vga.toml model` at each corner. The `law` bench prints the fitted law and I0 alone, and its rows (`law_i0`, `law_k`, `law_u`, `law_centre`, `law_fit`) bound them from the clean design's spread over the corners, so a slip in a block that the model characterises is caught even though the model follows it (the planted fault `bias_copy_half`).
+These figures are from `signoff sim signoff/vga.toml model` at each corner on commit dc80d10. The `law` bench prints the fitted law and I0 alone, and its rows (`law_i0`, `law_k`, `law_u`, `law_centre`, `law_fit`) bound them from the clean design's spread over the corners, so a slip in a block that the model characterises is caught even though the model follows it (the planted fault `bias_copy_half`).
 
 Records too long for transistors run on the model at tt: `make model-ramp` writes a 100 us time-gain ramp with twelve echoes to `build/model/ramp.txt` (time, vout, vc) and prints the echo gains' span and their worst deviation from a line; `make model-linearity` writes the gain in 1 mV steps to `build/model/linearity.txt` (vc, gain_db). Both first run the `model` bench at tt for the model card.
 

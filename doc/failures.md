@@ -178,3 +178,9 @@ The attempts below were judged on two scratch decks as well as `ctrl_step`. The 
 **The sink loop had 26 deg of phase margin at ss 1.62 V 0 C.** The loop was broken at the gate of xfs with a 1 GH inductor and driven through 1 F, at vc = 0.4, 0.8 and 1.2 V. With 1 pF alone on loop_force, crossover at 2 MHz lay on the second pole of the source node, and a step of 9 nA into loop_force (1 % of the Z feed) overshot by 83 % at ss 1.62 V 0 C, vc = 0.8 V. Fix: 2 pF with about 55 kohm in series, a zero near 1.4 MHz. The margin is then at least 80 deg at every corner (79.8 deg at ff 1.98 V 0 C, vc = 0.8 V), crossover stays at 1.0 to 2.7 MHz and the step overshoots by 8 %. 3 pF alone gave 60 deg with crossover at 0.85 MHz, and 1 pF with 100 kohm gave 50 deg.
 
 **A standing current at the scaler's inputs brought the step only to 2.2 us at tt.** Each X was fed Is = I_ref/2 (two units off the I_ref/2 diode, about 15 times X's floor current at tt) on top of Ia/16, and a third branch of X, W, level shift, cascode and two-unit PMOS diode, fed Is alone on the shared source node, was copied one to one into an NMOS diode whose 16-unit sinks took 16 k Is from each stage copy (8 k Is from each test fold). `ctrl_step` at tt gave 2.54 us, 2.55 us with Is = I_ref and 2.09 us with Is = 2 I_ref, and 2.19 us with Is = I_ref/2 and the base resistor cut to l = 20 so that the base sits near 0.1 V again. The nodes are fast, but at the floor the copy is the difference of two currents 15 times larger, so the W gate-source voltage must settle within about 25 uV. The base node (the base resistor with every X and Y source on it) creeps for about 2 us after the edge and the source node follows it through the sink loop, leaving W's gate-source voltage 0.14 mV (6 % of the floor copy) from its final value 1 us after the edge. With 2 I_ref the standing sink's gate moved 0.3 mV under the drains of its 160 units and pulled the floor copy 1.5 % below its final value. The same variant (Is = I_ref/2, l = 20) reads 2.84 % worst with a spread of 3.08 % at 0 C and 5.19 % with 6.23 % at 70 C at tt (`scaler_block` with I_X less Is), draws 0.700 mA against 0.634 mA (`idd`, tt), and its copies read up to 10.7 uA with I_u and I_ref at zero, which was not traced. Its mismatch is worse still: the Is copies, W of the third branch against W, and the three mirrors of the subtraction each land 15 times larger at the floor, so a copy of σ 0.5 % becomes 7.5 % of Ib there. Not kept.
+
+## Stage-2 HD3 under mismatch
+
+**Re-centring the stage-2 share could not buy the mismatch margin.** A scratch copy of `hd3_mc` at ss 1.62 V 0 C shifted the threshold of one stage-2 or buffer device at a time by twice its mismatch sigma, found the 20 dB point again and took the third harmonic as a phasor against the fundamental. The nominal phasor is 0.0013 - 0.0066j of the fundamental, so its quadrature part (-43.6 dBc) is the floor and mismatch moves the in-phase part. Per sigma, the reference copy xmph moves it by 0.0010, its diode xmpr and each sense copy by 0.0009, each load by 0.0006 and the Ib input by 0.0005. All of them set the load current that the common-mode loop holds. The pair, the sources, the sinks, the trims and every buffer device move it by less than 0.0001, so the spread of vb and of the output common mode in the misses does not cause them. Stage 2's own devices add up to 0.0022 per sigma and the 30 samples spread by 0.0028, and the misses are the samples with the least load current (stage-2 common mode 0.497 V against 0.480 to 0.486 V). A larger share moves the null towards ss 1.62 V 0 C, and 15 or 16 of 16 reference fingers give -44.1 dBc there. But the null of ff 1.98 V 0 C lies on the other side (in-phase part -0.0062), and that corner falls from -43.9 to -42.3 and -40.8 dBc.
+
+Fix: the set point and the swing are cut together. The reference pair is at L = 2 um (sigma 1.7 to 0.7 mV), and each sense copy is a whole load (4.8 to 3.4 mV) with a 2:1 fold into H, so the loop gain stays. The buffer's followers and their replica carry the body on the source, in isolated p-wells on deep n-well, which lifts the buffer gain from 0.84 to 0.98 (`model` bench, `buffer_gain`). Stage 2 then swings 102 mV peak instead of 122 mV for the same output, every stage-2 term falls with the square of that swing, and the quadrature floor drops to 0.0045. The share re-centres at 12 of 16 reference fingers (3/16 of Ib), between the nulls of ss 1.62 V 0 C and ff 1.98 V 0 C. `hd3_mc` at ss 1.62 V 0 C gives 30 of 30 samples extracted (worst -43.1 dBc, sigma 1.42 dB) and 30 of 30 with `vga_ctrl` as a schematic (worst -44.0 dBc, sigma 1.19 dB), against 28 of 30 (-38.5 dBc, 1.79 dB) and 28 of 30 (-39.2 dBc, 1.74 dB) before. The `hd3` row is -45.4 dBc worst (ff 1.98 V 0 C) instead of -43.4 dBc, and the bandwidth falls from 6.28 to 6.08 MHz at ss 1.62 V 70 C, mostly because the follower's output conductance loses gmb and the buffer's pole there moves from 45 to 37 MHz (`model` bench, `buffer_pole_mhz`).
