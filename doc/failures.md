@@ -71,7 +71,7 @@ A smaller stage-2 share deepens the null but flattens the bottom of the law, and
 
 **The Ia copies took 11.8 us to settle after a 0.3 to 1.4 V control step at ss 1.62 V 0 C.** The Ia limit tripped inside the control range there (17.4 I0c against a trip at 16 I0c), and its node, resting near ground, was charged to the clamp's threshold (0.52 V) by about 0.2 uA of excess copy current on 4 pF. The clamp's current through the tap also moved Ib by 1.3 % (9.4 us). A smaller limit capacitor was not tried, because 4 pF sets the limit loop's margin at vc = vdd. Fix: three sink units on each limit instead of two, so the trip (24 I0c) lies above the control range at every corner and the copies settle in 0.97 us worst (`ctrl_step` bench). The supply current at vc = vdd rises by about 30 % (`idd` bench, 0.67 mA at tt), and a step beyond the trip still takes 12 us at ss 1.62 V 0 C.
 
-**HD3 under mismatch fell to 28 of 30 samples after the R30 mend.** The mend added two sink units to the drawn control stage, which shifted the order in which the extracted devices draw their mismatch, and two samples then gave -38.5 and -38.9 dBc at 20 dB gain, ss 1.62 V 0 C. With `vga_ctrl` as a schematic, both before and after the mend, the same 28 of 30 come out, so the mend changed nothing physical and the earlier 30 of 30 was a fortunate draw. A record of the two misses puts the third harmonic in stage 2 (-38.3 dBc at 125 mV peak differential on its output, against -48 to -50 dBc at stage 1's output). Not mended: the row stands in `signoff/pending` until stage 2's loads are reworked.
+**HD3 under mismatch fell to 28 of 30 samples after the R30 mend.** The mend added two sink units to the drawn control stage, which shifted the order in which the extracted devices draw their mismatch, and two samples then gave -38.5 and -38.9 dBc at 20 dB gain, ss 1.62 V 0 C. With `vga_ctrl` as a schematic, both before and after the mend, the same 28 of 30 come out, so the mend changed nothing physical and the earlier 30 of 30 was a fortunate draw. A record of the two misses puts the third harmonic in stage 2 (-38.3 dBc at 125 mV peak differential on its output, against -48 to -50 dBc at stage 1's output). Mended in stage 2's common-mode reference and sense copies and the buffer's followers (see the note on re-centring the stage-2 share below).
 
 ## Layout
 
