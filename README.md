@@ -65,7 +65,7 @@ The project's own rows, from the same run:
 
 The controller is a SystemVerilog RTL (`logic/vga_testctl.sv`), synthesised and routed by the kit's stock OpenROAD flow, and `testmode_logic` runs it in Icarus through ngspice's `d_cosim` against the transistors; its interface is in `doc/test_mode.md`.
 
-At maximum gain the output reaches -40 dBc HD3 at 115 to 152 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 0.7 to 1.2 us, and the output's baseline is within a tenth of the tone after 4.7 to 9.2 us (`tgc` bench, `recovery_us`), so the 5 us target is missed at three corners. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target. The planted faults `cmfb_no_fold` (circuit), `bias_copy_half` (circuit, moves I0 of the model), `pair_dummy_on_outp` (layout), `ptat_resistor_to_vss` (layout of the reference) and `ctrl_lsb_first` (logic) are each caught in that run. The datasheet is `doc/datasheet.md`.
+At maximum gain the output reaches -40 dBc HD3 at 115 to 152 mVpp differential, so time-gain ramps keep the echo below that level there. After a 1.4 to 0.3 V gain reset, with a burst that starts at the step, the tone's envelope is within 1 dB in 1.2 us, and the output's baseline is within a tenth of the tone after 4.2 to 8.7 us (`tgc` bench, `recovery_us`, `make datasheet` on 0c8532c), so the 5 us target is missed at tt and both ss corners. The open rows and targets, with their reasons, are listed in `signoff/pending`, which CI prints. Among them, each `vga_stage` output carries about 54 fF of extracted wiring against a 10 fF target. The planted faults `cmfb_no_fold` (circuit), `bias_copy_half` (circuit, moves I0 of the model), `pair_dummy_on_outp` (layout), `ptat_resistor_to_vss` (layout of the reference) and `ctrl_lsb_first` (logic) are each caught in that run. The datasheet is `doc/datasheet.md`.
 
 The gain at a fixed `vc` still drifts by 2.97 to 3.32 dB from 0 to 70 C, because the control law's current follows I0 of the beta multiplier. The cure is built but not yet in the amplifier. `vga_ref` (a bandgap on the kit's vertical PNP) delivers a law current I_u of nineteen CTAT units less ten PTAT units, falling 26 % from 0 to 70 C, and a reference current I_ref. A control stage that runs its law on I_u, scales the stage currents by 4 I_ref / I_u in a weak-inversion translinear loop and places the law's centre at 1.25 I_ref R'' holds the gain at fixed `vc` within 0.30 dB from 0 to 70 C at tt, ss 1.62 V and ff 1.98 V, the slope within 6 % of tt and the centre within 2 mV of 0.809 V over the corners. That stage is drawn on the work branch `int` (LVS clean), but its stage currents take 8 to 13 us to settle after a control step against the 1 us of `ctrl_settle`, and its scaler's error is 1.6 to 4.3 % against 1 %, so it stays off the amplifier. `signoff/pending` and `doc/design_review.rst` give the figures.
 

@@ -1,6 +1,6 @@
 # VGA-TGC: dB-linear variable gain amplifier, sky130
 
-Figures are from the simulation runs named in each table. The figures that `make datasheet` makes, and every plot, come from one run of `DATASHEET_JOBS=6 make datasheet` on commit b4dadbc, whose control stage carries the branch limits at 24 I0c; rows that name commit 6a4ad89 gave the same figures, to the digits shown, in that run. The loop figures come from `signoff run signoff/vga.toml` on commit 8de1415, whose circuits are those of b4dadbc.
+Figures are from the simulation runs named in each table. The figures that `make datasheet` makes, and every plot, come from one run of `DATASHEET_JOBS=8 make datasheet` on commit 0c8532c, whose control stage carries the branch limits at 24 I0c and whose stage 2 and buffer hold HD3 under mismatch. The loop figures come from the `cmfb` bench on the same commit and the `ctrlamp` bench of `signoff run signoff/vga.toml` on commit 8de1415, whose control stage is the same.
 
 ## Description
 
@@ -43,29 +43,29 @@ Unless the table says otherwise, each figure comes from one run of `make datashe
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
-| Gain, maximum | vc = 1.4 V | 51.7 | 54.4 | 54.4 | dB | | `gain` | ext. |
-| Gain, minimum | vc = 0.3 V | -5.3 | -1.4 | 3.5 | dB | | `gain` | ext. |
-| Gain span | vc = 0.3 to 1.4 V | 48.2 | 55.8 | 58.6 | dB | `gain_span` (at least 45) | `gain` | ext. |
-| Span within 1.5 dB of the fitted line | | 42.5 | 46.9 | 46.9 | dB | `gain_linear` (at least 40) | `gain` | ext. |
-| Slope of the fitted line | | 49.9 | 63.9 | 76.2 | dB/V | | `gain` | ext. |
+| Gain, maximum | vc = 1.4 V | 53.8 | 56.6 | 56.6 | dB | | `gain` | ext. |
+| Gain, minimum | vc = 0.3 V | -3.1 | 0.7 | 5.6 | dB | | `gain` | ext. |
+| Gain span | vc = 0.3 to 1.4 V | 48.2 | 55.8 | 58.9 | dB | `gain_span` (at least 45) | `gain` | ext. |
+| Span within 1.5 dB of the fitted line | | 42.6 | 47.0 | 47.0 | dB | `gain_linear` (at least 40) | `gain` | ext. |
+| Slope of the fitted line | | 50.1 | 64.1 | 76.5 | dB/V | | `gain` | ext. |
 | Width of the fitted window | | 0.65 | 0.78 | 0.89 | V | `gain_window` (at least 0.6) | `gain` | ext. |
 | Fitted window, low end | | 0.30 | 0.33 | 0.40 | V | | `gain` | ext. |
 | Fitted window, high end | | 1.05 | 1.11 | 1.19 | V | | `gain` | ext. |
-| Model gain error over the linear range | | 0.17 | 0.21 | 0.25 | dB | `model_agreement` (at most 1) | `model`, CI run | model against ext. |
+| Model gain error over the linear range | | 0.16 | 0.19 | 0.29 | dB | `model_agreement` (at most 1) | `model`, run on dc80d10 | model against ext. |
 
 ### Frequency response, noise and distortion
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
-| Bandwidth (-3 dB) | vc = 1.4 V | 6.28 | 7.36 | 9.30 | MHz | `bandwidth` (at least 5) | `response` | ext. |
+| Bandwidth (-3 dB) | vc = 1.4 V | 6.08 | 7.10 | 8.97 | MHz | `bandwidth` (at least 5) | `response` | ext. |
 | High-pass corner | vc = 1.4 V | 78 | 98 | 125 | kHz | `hp_corner` (at most 200) | `response` | ext. |
 | Input noise density | 1 MHz, vc = 1.4 V, `.noise` | 9.42 | 10.1 | 11.4 | nV/√Hz | `noise` (at most 12) | `noise` | ext. |
-| HD3 | 200 mVpp out, gain 20 dB | -48.4 | -47.3 | -43.4 | dBc | `hd3` (at most -40) | `hd3` | ext. |
-| Output level for -40 dBc HD3 | vc = 1.4 V | 97 | 113 | 132 | mVpp | | `hd3` | ext. |
-| Bandwidth, model | vc = 1.4 V | 6.53 | 7.64 | 9.56 | MHz | | `model`, CI run | model |
-| Input noise density, model | 1 MHz, vc = 1.4 V | 9.50 | 10.17 | 11.47 | nV/√Hz | | `model`, CI run | model |
+| HD3 | 200 mVpp out, gain 20 dB | -50.9 | -49.0 | -45.4 | dBc | `hd3` (at most -40) | `hd3` | ext. |
+| Output level for -40 dBc HD3 | vc = 1.4 V | 115 | 133 | 152 | mVpp | | `hd3` | ext. |
+| Bandwidth, model | vc = 1.4 V | 6.29 | 7.33 | 9.17 | MHz | | `model`, run on dc80d10 | model |
+| Input noise density, model | 1 MHz, vc = 1.4 V | 9.49 | 10.17 | 11.47 | nV/√Hz | | `model`, run on dc80d10 | model |
 
-The model reads the bandwidth 3 to 5 % high at every corner and the input noise within 0.7 %. The model figures and the model gain error come from the `model` bench in a clean-clone CI run of `.ci/run` on commit 6a4ad89, which compiles `model/vga.va` with OpenVAF and takes every constant from simulations of single blocks at the same corner.
+The model reads the bandwidth 3 to 5 % high at every corner and the input noise within 0.7 %. The model figures and the model gain error come from the `model` bench, run with `signoff sim` at each corner on commit dc80d10, which compiles `model/vga.va` with OpenVAF and takes every constant from simulations of single blocks at the same corner.
 
 ![Input noise against frequency](datasheet_noise.png)
 
@@ -75,11 +75,11 @@ The model reads the bandwidth 3 to 5 % high at every corner and the input noise 
 |---|---|---|---|---|---|---|---|---|
 | Supply current | highest over vc = 0 to vdd | 0.49 | 0.67 | 0.86 | mA | `supply_current` (at most 1.1, tt) | `idd` | ext. |
 | Bias current I0 after a 1 us and a 100 us supply ramp | | 6.17 | 8.02 | 11.35 | uA | `bias_startup` (at least 0.5) | `startup` | schematic |
-| PSRR, differential, input-referred | 1 mV on vdd at 2 MHz, vc = 1.4 V, worst of 30 mismatch samples | 36.7 | 42.5 | 48.7 | dB | | `psrr` | ext. |
-| PSRR, differential, output-referred | as above | -17.2 | -12.5 | -3.5 | dB | | `psrr` | ext. |
-| PSRR, differential, input-referred | vc = 0.85 V, worst of 30 samples | 43.9 | 47.4 | 52.5 | dB | | `psrr` | ext. |
-| PSRR, common mode, output-referred | vc = 1.4 V | 1.2 | 1.5 | 1.8 | dB | | `psrr` | ext. |
-| PSRR, common mode, output-referred | vc = 0.85 V | 2.6 | 3.9 | 5.6 | dB | | `psrr` | ext. |
+| PSRR, differential, input-referred | 1 mV on vdd at 2 MHz, vc = 1.4 V, worst of 30 mismatch samples | 38.2 | 44.2 | 50.6 | dB | | `psrr` | ext. |
+| PSRR, differential, output-referred | as above | -19.1 | -13.7 | -4.2 | dB | | `psrr` | ext. |
+| PSRR, differential, input-referred | vc = 0.85 V, worst of 30 samples | 41.1 | 44.7 | 50.4 | dB | | `psrr` | ext. |
+| PSRR, common mode, output-referred | vc = 1.4 V | -0.7 | -0.1 | 0.3 | dB | | `psrr` | ext. |
+| PSRR, common mode, output-referred | vc = 0.85 V | 1.1 | 2.2 | 3.7 | dB | | `psrr` | ext. |
 
 The bias current's start-up bench simulates `vga_bias` alone, which is a schematic.
 
@@ -88,32 +88,32 @@ The bias current's start-up bench simulates `vga_bias` alone, which is a schemat
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
 | Envelope span over a ramp | vc 0.3 to 1.4 V in 30 us, 30 mV peak at the top | 46.7 | 54.6 | 59.1 | dB | `function`, `function_tt` (at least 40) | `tgc` | ext. |
-| Ramp envelope, worst distance from a line | | 1.32 | 1.39 | 1.47 | dB | | `tgc` | ext. |
-| Reset recovery, envelope and baseline | vc 1.4 to 0.3 V in 0.1 us, 20 mV burst from the step | 4.7 | 6.2 | 9.2 | us | | `tgc` | ext. |
-| Reset recovery, envelope alone within 1 dB | as above | 0.7 | 1.2 | 1.2 | us | | `tgc` | ext. |
-| Baseline shift 1 us after the reset | as above | -46.1 | -31.0 | -30.5 | mV | | `tgc` | ext. |
-| Overload recovery, envelope and baseline | 20 mV burst of 2 us at vc = 1.4 V, 30 mV tone after it | 13.2 | 16.7 | 18.7 | us | | `overload` | ext. |
-| Overload recovery, envelope alone within 1 dB | as above | 4.2 | 5.7 | 6.7 | us | | `overload` | ext. |
-| Baseline shift 1 us after the burst | as above | 184 | 355 | 434 | mV | | `overload` | ext. |
+| Ramp envelope, worst distance from a line | | 1.36 | 1.44 | 1.47 | dB | | `tgc` | ext. |
+| Reset recovery, envelope and baseline | vc 1.4 to 0.3 V in 0.1 us, 20 mV burst from the step | 4.2 | 5.7 | 8.7 | us | | `tgc` | ext. |
+| Reset recovery, envelope alone within 1 dB | as above | 1.2 | 1.2 | 1.2 | us | | `tgc` | ext. |
+| Baseline shift 1 us after the reset | as above | -51.5 | -34.1 | -34.1 | mV | | `tgc` | ext. |
+| Overload recovery, envelope and baseline | 20 mV burst of 2 us at vc = 1.4 V, 30 mV tone after it | 14.2 | 17.2 | 19.7 | us | | `overload` | ext. |
+| Overload recovery, envelope alone within 1 dB | as above | 4.2 | 5.7 | 7.2 | us | | `overload` | ext. |
+| Baseline shift 1 us after the burst | as above | 272 | 463 | 540 | mV | | `overload` | ext. |
 
 ### Loops
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Bench | View |
 |---|---|---|---|---|---|---|---|---|
 | CMFB phase margin, stage 1 | worst of vc = 0.3 V, the centre and 1.4 V, H started at each rail | 51.9 | 57.1 | 62.4 | deg | `cmfb1_phase_margin` (at least 45) | `cmfb` | ext. |
-| CMFB phase margin, stage 2 | as above | 65.5 | 68.8 | 72.0 | deg | `cmfb2_phase_margin` (at least 45) | `cmfb` | ext. |
+| CMFB phase margin, stage 2 | as above | 65.7 | 69.0 | 72.2 | deg | `cmfb2_phase_margin` (at least 45) | `cmfb` | ext. |
 | Control amplifier phase margin | worst of vc = 0, 0.3 V, the centre, 1.4 V and vdd | 60.5 | 63.9 | 67.8 | deg | `ctrl_amp_phase_margin` (at least 45) | `ctrlamp` | ext. |
 | Control amplifier recovery from a step | | 0.34 | 0.42 | 0.52 | us | | `ctrlamp` | ext. |
 
-The loop figures come from the `ctrlamp` and `cmfb` benches of `signoff run signoff/vga.toml` on commit 8de1415 and the start-up figures from the CI run on commit 6a4ad89, since `make datasheet` does not run them. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
+The CMFB figures come from `signoff sim signoff/vga.toml cmfb` at each corner on commit 0c8532c, the control amplifier's from the `ctrlamp` bench of `signoff run signoff/vga.toml` on commit 8de1415 (the same control stage), and the start-up figures from the CI run on commit 6a4ad89 (the same bias cell), since `make datasheet` does not run them. Each phase margin is taken by double injection at a labelled break net, so it runs the same on the extracted cells.
 
-In `signoff run signoff/vga.toml` on commit 8de1415, 30 of 30 mismatch samples held 40 dB within 1.5 dB at ss 1.62 V, 0 and 70 C (`mismatch_yield`), and 28 of 30 held HD3 at -40 dBc at ss 1.62 V 0 C (`hd3_mismatch`, missed against 29 of 30; the two misses, -38.5 and -38.9 dBc, come from stage 2). The gain drifts by 2.97 to 3.35 dB from 0 to 70 C at fixed `vc` (`gain_drift`, a stretch limit of 3 dB, missed at two corners).
+With `signoff sim` on commit dc80d10, 30 of 30 mismatch samples held 40 dB within 1.5 dB at ss 1.62 V, 0 and 70 C (`mismatch_yield`), and 30 of 30 held HD3 at -40 dBc at ss 1.62 V 0 C (`hd3_mismatch`, worst sample -43.1 dBc). The gain drifts by 2.97 to 3.32 dB from 0 to 70 C at fixed `vc` (`gain_drift`, a stretch limit of 3 dB, missed at ss 1.62 V).
 
 ## Control law
 
 The control voltage reaches the square-law pair M1/M2 scaled by 0.36 about the law's centre, through matched res_high_po resistors around an inverting amplifier that holds the two control gates symmetric about Vmid, the gate voltage of a diode-connected replica. The branch currents follow Ia = I0 (1 + k (1 + x)^2) and Ib = I0 (1 + k (1 - x)^2) with k = 3, a mirror ratio, and x the scaled control input over u = sqrt(2 k I0c / K1). Each stage's gain is gm of its pair at Ia/2 over gm of its loads at their share of Ib. The pair runs in weak to moderate inversion and the loads in moderate to strong inversion, so the chain is steeper than sqrt(Ia/Ib) and bends at both ends. Each branch has a limit at 24 I0c, above its current at vc = 1.4 V at every corner, so a step inside the control range settles without it, and `vc` anywhere from 0 to vdd keeps the branch currents monotonic and bounded.
 
-The curves cross near vc = 0.8 V, where the five corners give 28.4 to 28.8 dB. The slope falls from 76 dB/V at ss 1.62 V 0 C to 50 dB/V at ff 1.98 V 70 C, because u follows I0 and mobility. Inside its fitted window the gain stays within ±1.5 dB of the line, with the S-shaped error of the figure below. The bend at the top of the law is partly the input coupling's divider (see Application notes).
+The curves cross near vc = 0.8 V, where the five corners give 30.7 to 31.1 dB. The slope falls from 76 dB/V at ss 1.62 V 0 C to 50 dB/V at ff 1.98 V 70 C, because u follows I0 and mobility. Inside its fitted window the gain stays within ±1.5 dB of the line, with the S-shaped error of the figure below. The bend at the top of the law is partly the input coupling's divider (see Application notes).
 
 ![Gain against vc at the five corners](datasheet_gain.png)
 
@@ -121,7 +121,7 @@ The curves cross near vc = 0.8 V, where the five corners give 28.4 to 28.8 dB. T
 
 ## Temperature behaviour
 
-At a fixed `vc` the gain changes by up to 3.35 dB from 0 to 70 C, so the specification's 3 dB stretch limit on drift is missed at the ss process and supply. The change is almost all slope. The law turns about its centre, where the gain at vc = 0.8 V moves by about 0.1 dB, while the gain at 0.6 V rises by 3.0 to 3.3 dB and the gain at 1.0 V falls by 2.4 to 2.6 dB. The cause is u = sqrt(2 k I0c / K1), which rises 24 to 26 % from 0 to 70 C because I0 rises about 20 % and the NMOS mobility falls, so a given `vc` gives a smaller x when hot.
+At a fixed `vc` the gain changes by up to 3.32 dB from 0 to 70 C, so the specification's 3 dB stretch limit on drift is missed at the ss process and supply. The change is almost all slope. The law turns about its centre, where the gain at vc = 0.8 V moves by about 0.1 dB, while the gain at 0.6 V rises by 3.0 to 3.3 dB and the gain at 1.0 V falls by 2.4 to 2.6 dB (0.1 dB at 0.8 V). The cause is u = sqrt(2 k I0c / K1), which rises 24 to 26 % from 0 to 70 C because I0 rises about 20 % and the NMOS mobility falls, so a given `vc` gives a smaller x when hot.
 
 The `gain_temp` bench sweeps `vc` from 0.3 to 1.4 V in 50 mV steps at 0 C and at 70 C, with the temperature set in the deck and the process and supply of the corner it runs at. It runs at tt (1.8 V) and ss (1.62 V, high R and C). It takes the largest change over every 50 mV point from vc = 0.6 to 1.05 V, which include the four control voltages of the `drift` bench. The plot shades that band. Below it the change is larger, 4.5 dB at vc = 0.4 V at tt and 4.7 dB at ss.
 
@@ -129,13 +129,13 @@ The `gain_temp` bench sweeps `vc` from 0.3 to 1.4 V in 50 mV steps at 0 C and at
 
 | Bench | Figure | tt 1.8 V | ss 1.62 V | Unit |
 |---|---|---|---|---|
-| `gain_temp` | Gain at vc = 0.6 V, 0 C and 70 C | 13.54, 16.53 | 11.90, 15.25 | dB |
-| `gain_temp` | Gain at vc = 0.8 V, 0 C and 70 C | 28.71, 28.64 | 28.36, 28.47 | dB |
-| `gain_temp` | Gain at vc = 1.0 V, 0 C and 70 C | 42.22, 39.66 | 42.69, 40.31 | dB |
-| `gain_temp` | Largest change over vc = 0.6 to 1.05 V | 2.99 (at 0.6 V) | 3.35 (at 0.6 V) | dB |
-| `drift` | Largest change at vc = 0.6, 0.75, 0.9 and 1.05 V | 2.99 | 3.35 | dB |
+| `gain_temp` | Gain at vc = 0.6 V, 0 C and 70 C | 15.79, 18.76 | 14.22, 17.54 | dB |
+| `gain_temp` | Gain at vc = 0.8 V, 0 C and 70 C | 31.02, 30.91 | 30.75, 30.82 | dB |
+| `gain_temp` | Gain at vc = 1.0 V, 0 C and 70 C | 44.55, 41.96 | 45.10, 42.68 | dB |
+| `gain_temp` | Largest change over vc = 0.6 to 1.05 V | 2.97 (at 0.6 V) | 3.32 (at 0.6 V) | dB |
+| `drift` | Largest change at vc = 0.6, 0.75, 0.9 and 1.05 V | 2.97 | 3.32 | dB |
 
-The `drift` bench gives 2.97 dB at ff 1.98 V, where `gain_temp` was not run.
+The `drift` bench gives 3.00 dB at ff 1.98 V, where `gain_temp` was not run.
 
 ### Law constants
 
@@ -143,29 +143,29 @@ The fitted u and centre Vc0 come from the law fitted to the Ia/8 and Ib/8 copies
 
 | Process and supply | Temperature | u (mV) | Vc0 (V) | Slope (dB/V) |
 |---|---|---|---|---|
-| tt, 1.8 V | 0 C | 152.4 | 0.782 | 70.2 |
-| tt, 1.8 V | 27 C | 167.5 | 0.785 | 63.9 |
-| tt, 1.8 V | 70 C | 190.1 | 0.791 | 56.2 |
-| ss, 1.62 V | 0 C | 134.5 | 0.778 | 76.2 |
-| ss, 1.62 V | 70 C | 166.8 | 0.783 | 61.0 |
-| ff, 1.98 V | 0 C | 176.3 | 0.793 | 62.4 |
-| ff, 1.98 V | 70 C | 222.0 | 0.810 | 49.9 |
+| tt, 1.8 V | 0 C | 152.4 | 0.782 | 70.4 |
+| tt, 1.8 V | 27 C | 167.5 | 0.785 | 64.1 |
+| tt, 1.8 V | 70 C | 190.1 | 0.791 | 56.5 |
+| ss, 1.62 V | 0 C | 134.5 | 0.778 | 76.5 |
+| ss, 1.62 V | 70 C | 166.8 | 0.783 | 61.2 |
+| ff, 1.98 V | 0 C | 176.3 | 0.793 | 62.6 |
+| ff, 1.98 V | 70 C | 222.0 | 0.810 | 50.1 |
 
-From 0 to 70 C, u rises by 24.7 % at tt, 24.0 % at ss and 25.9 % at ff, and Vc0 by 9.4, 4.7 and 17.0 mV. The slope falls by 20.0 % at each process and supply, close to the inverse of the rise of u. Vc0 moves little only because the rise of u cancels most of the fall of the NMOS threshold. Over the five corners the slope spans -21.8 to +19.3 % of tt's, and Vc0 spans -6.7 to +25.2 mV from tt's.
+From 0 to 70 C, u rises by 24.7 % at tt, 24.0 % at ss and 25.9 % at ff, and Vc0 by 9.4, 4.7 and 17.0 mV. The slope falls by 20.0 % at each process and supply, close to the inverse of the rise of u. Vc0 moves little only because the rise of u cancels most of the fall of the NMOS threshold. Over the five corners the slope spans -21.9 to +19.4 % of tt's, and Vc0 spans -6.7 to +25.2 mV from tt's.
 
 ### Gain at fixed control voltage
 
 | vc | tt | ss 1.62 V 0 C | ss 1.62 V 70 C | ff 1.98 V 0 C | ff 1.98 V 70 C | Spread |
 |---|---|---|---|---|---|---|
-| 0.6 V | 14.95 | 11.90 | 15.25 | 15.17 | 17.83 | 5.93 dB |
-| 0.8 V | 28.79 | 28.36 | 28.47 | 28.67 | 28.49 | 0.43 dB |
-| 1.0 V | 41.23 | 42.69 | 40.31 | 40.86 | 38.28 | 4.41 dB |
+| 0.6 V | 17.19 | 14.22 | 17.54 | 17.34 | 19.97 | 5.75 dB |
+| 0.8 V | 31.08 | 30.75 | 30.82 | 30.89 | 30.67 | 0.42 dB |
+| 1.0 V | 43.55 | 45.10 | 42.68 | 43.10 | 40.49 | 4.61 dB |
 
 The gains are in dB, from the `gain` bench. The spread is least near the law's centre and grows towards both ends of the window with the spread of the slope.
 
 A control stage that runs its law on the reference's I_u, scales the stage currents by 4 I_ref / I_u and places the centre at 1.25 I_ref R'' is built on a work branch and is not in this amplifier, because its stage currents settle too slowly after a control step (see `signoff/pending`). On schematics of that stage with `vga_ref` extracted, the gain at fixed `vc` moves at most 0.30 dB from 0 to 70 C over vc = 0.4 to 1.3 V at tt, ss 1.62 V and ff 1.98 V (`drift_v`), the slope spans 60.2 to 67.3 dB/V over the five corners (63.9 at tt), and the gain at vc = 0.6, 0.8 and 1.0 V spreads 2.4, 1.0 and 0.5 dB over the corners (`gain`).
 
-The figures of this section come from the run of `DATASHEET_JOBS=6 make datasheet` on commit b4dadbc, which prints them by corner in `build/datasheet/figures.md`. The same command regenerates every figure and table of this section.
+The figures of this section come from the run of `DATASHEET_JOBS=8 make datasheet` on commit 0c8532c, which prints them by corner in `build/datasheet/figures.md`. The same command regenerates every figure and table of this section.
 
 ## Reference cell
 
@@ -188,7 +188,7 @@ The outputs are loaded by diodes like those of the control stage (four 4/4 NMOS 
 | Unity-gain frequency, PTAT core amplifier | | 0.36 | 0.41 | 0.48 | MHz | | `ref_loop` |
 | Unity-gain frequency, CTAT branch amplifier | | 0.28 | 0.39 | 0.50 | MHz | | `ref_loop` |
 
-After the 100 us ramp I_u is within 5 % of its final value 10.8 to 18.6 us before vdd reaches 1.62 V. After either ramp it is within 0.001 % of its final value 20 us after vdd reaches 1.62 V. The phase margins are taken by double injection at the gates on each amplifier's output net. The figures come from the same run of `make datasheet` on commit b4dadbc. Under mismatch (10 seeded samples at ss 1.62 V 0 C, an earlier sizing of the same cell) sigma of I_u was 0.93 % and of I_ref 2.4 %, which is about 19 mV of a centre placed from I_ref, larger than the 15 mV budget of the centre.
+After the 100 us ramp I_u is within 5 % of its final value 10.8 to 18.6 us before vdd reaches 1.62 V. After either ramp it is within 0.001 % of its final value 20 us after vdd reaches 1.62 V. The phase margins are taken by double injection at the gates on each amplifier's output net. The figures come from the same run of `make datasheet` on commit 0c8532c. Under mismatch (10 seeded samples at ss 1.62 V 0 C, an earlier sizing of the same cell) sigma of I_u was 0.93 % and of I_ref 2.4 %, which is about 19 mV of a centre placed from I_ref, larger than the 15 mV budget of the centre.
 
 ## Test mode
 
@@ -241,7 +241,7 @@ The sizes are the bounding boxes of the GDS files that `make layout` writes unde
 
 ### Output level against gain
 
-The figure below comes from the `hd3_curve` bench, which sets 25 to 400 mVpp at the output from the small-signal gain at six control voltages (0.3 to 1.4 V) and takes HD3 from an FFT. HD3 at 200 mVpp is under -40 dBc only near 20 dB of gain (-43 to -55 dBc there). Above about 30 dB the stage-2 loads limit the swing, and the -40 dBc level is 97 to 132 mVpp at maximum gain. Below about 10 dB the limit is at the input instead. At minimum gain -40 dBc is reached with 35 to 42 mVpp differential at the input at four corners, and below 44 mVpp at ss 1.62 V 0 C, where the lowest level tried (24 mVpp out) already exceeds it. The system should keep echoes at maximum gain below 100 mVpp at the output, and strong near-field echoes at minimum gain below about 35 mVpp at the input.
+The figure below comes from the `hd3_curve` bench, which sets 25 to 400 mVpp at the output from the small-signal gain at six control voltages (0.3 to 1.4 V) and takes HD3 from an FFT. HD3 at 200 mVpp is under -40 dBc only near 20 dB of gain (-43 to -55 dBc there). Above about 30 dB the stage-2 loads limit the swing, and the -40 dBc level is 115 to 152 mVpp at maximum gain. Below about 10 dB the limit is at the input instead. In the run on 6a4ad89, before stage 2 and the buffer were changed for HD3 under mismatch, -40 dBc at minimum gain was reached with 35 to 42 mVpp differential at the input at four corners, and below 44 mVpp at ss 1.62 V 0 C; the plot is from the run on 0c8532c. The system should keep echoes at maximum gain below 110 mVpp at the output, and strong near-field echoes at minimum gain below about 35 mVpp at the input.
 
 ![HD3 and the -40 dBc output level against gain](datasheet_hd3.png)
 
@@ -255,18 +255,18 @@ A full receive window is too long for transistors, so it runs on the model at tt
 
 ### Input coupling loss
 
-The 10 pF input coupling forms a divider with the stage-1 input capacitance, which includes the Miller capacitance of the 250/1 pair and grows with gain. The `hd3_curve` bench measures the loss from the pins to the stage-1 gates at 2 MHz. It is 0.92 to 1.21 dB at vc = 0.3 V and 2.87 to 3.96 dB at vc = 1.4 V. At tt that is a stage-1 input of about 1.3 pF at minimum gain and 4.8 pF at maximum gain. The loss is part of every gain figure above, and it takes 1.9 to 2.8 dB more at the top of the law than at the bottom, which flattens the top.
+The 10 pF input coupling forms a divider with the stage-1 input capacitance, which includes the Miller capacitance of the 250/1 pair and grows with gain. The `hd3_curve` bench measures the loss from the pins to the stage-1 gates at 2 MHz. It is 0.92 to 1.21 dB at vc = 0.3 V and 2.86 to 3.95 dB at vc = 1.4 V. At tt that is a stage-1 input of about 1.3 pF at minimum gain and 4.8 pF at maximum gain. The loss is part of every gain figure above, and it takes 1.9 to 2.8 dB more at the top of the law than at the bottom, which flattens the top.
 
 ### Recovery after a gain reset
 
-When `vc` returns from maximum to minimum gain, the envelope of a following tone is within 1 dB after 0.7 to 1.2 us, but the output's baseline (the mean over each tone period) is displaced for longer. In the `tgc` reset case the burst starts with the fall of `vc` (0.1 us), so its first 100 ns pass at high gain, overload the stages and charge both interstage couplings differentially. One microsecond after the step the output sits 30.5 to 46.1 mV off its settled level, against a settled tone of 10.7 to 29.5 mV peak, and the shift decays with the interstage couplings' time constant (2 pF with 1 Mohm, about 2 us). The output is within 1 dB and its baseline within a tenth of the tone after 4.7 to 9.2 us, the slowest at ss 1.62 V 0 C.
+When `vc` returns from maximum to minimum gain, the envelope of a following tone is within 1 dB after 1.2 us, but the output's baseline (the mean over each tone period) is displaced for longer. In the `tgc` reset case the burst starts with the fall of `vc` (0.1 us), so its first 100 ns pass at high gain, overload the stages and charge both interstage couplings differentially. One microsecond after the step the output sits 34.1 to 51.5 mV off its settled level, against a settled tone of 13.8 to 37.5 mV peak, and the shift decays with the interstage couplings' time constant (2 pF with 1 Mohm, about 2 us). The output is within 1 dB and its baseline within a tenth of the tone after 4.2 to 8.7 us, the slowest at ss 1.62 V 0 C.
 
 The reset alone moves the baseline much less. With the same step and no input at tt, the differential baseline moves by 0.2 mV. With the burst starting 0.5 us after the step, once `vc` has settled, it is 0.8 mV at 0.75 us. Mismatch adds a step of each stage's output offset at the reset, which passes the couplings in the same way: three mismatch samples at tt with no input gave 4.2, 1.2 and -9.9 mV at 1 us. These three checks were made with scratch decks derived from the `tgc` reset case and are not benches of the project. In a system, the gain should be reset before the transmit pulse rather than with it, and the ADC range should allow for a few mV of baseline shift after each reset.
 
 ### Recovery from overload
 
-The `overload` bench holds `vc` at 1.4 V, sends a 20 mV (peak, differential) burst of 2 us, which drives the output into hard limiting, and follows it with a tone that gives 30 mV peak at the output. The envelope returns within 1 dB 4.2 to 6.7 us after the burst. The baseline swings by 184 to 434 mV at 1 us, then reverses and decays with a time constant of 3.3 to 3.6 us (tt and ss 1.62 V 0 C), and is within a tenth of the tone (3 mV) after 13.2 to 18.7 us. Echoes arriving in that time ride on a moving baseline, which an ADC sees as lost range.
+The `overload` bench holds `vc` at 1.4 V, sends a 20 mV (peak, differential) burst of 2 us, which drives the output into hard limiting, and follows it with a tone that gives 30 mV peak at the output. The envelope returns within 1 dB 4.2 to 7.2 us after the burst. The baseline swings by 272 to 540 mV at 1 us, then reverses and decays with a time constant of 3.3 to 3.6 us (tt and ss 1.62 V 0 C, in the run on 6a4ad89), and is within a tenth of the tone (3 mV) after 14.2 to 19.7 us. Echoes arriving in that time ride on a moving baseline, which an ADC sees as lost range.
 
 ### Supply rejection
 
-The `psrr` bench puts 1 mV at 2 MHz on `vdd` and reads the differential and the common-mode output at vc = 1.4 and 0.85 V. A perfectly matched amplifier rejects supply ripple differentially by 74 to 77 dB referred to the input (the remaining asymmetry is that of the extracted layouts). Mismatch sets the real figure. Over 30 seeded mismatch samples at each corner (`signoff sim ... --samples 30`) the worst sample gives 36.7 to 48.7 dB referred to the input at maximum gain, which is up to 7.2 mV of differential output for 1 mV of ripple (-17.2 dB referred to the output), and 43.9 to 52.5 dB at vc = 0.85 V. The output common mode follows the supply almost one to one (1.2 to 1.8 dB of rejection at maximum gain), since the source followers and the PMOS loads are referred to `vdd`. The ADC's own common-mode rejection must take that ripple out, and the supply should be filtered to well under 1 mV in the signal band.
+The `psrr` bench puts 1 mV at 2 MHz on `vdd` and reads the differential and the common-mode output at vc = 1.4 and 0.85 V. A perfectly matched amplifier rejects supply ripple differentially by 74 to 77 dB referred to the input (the remaining asymmetry is that of the extracted layouts). Mismatch sets the real figure. Over 30 seeded mismatch samples at each corner (`signoff sim ... --samples 30`) the worst sample gives 38.2 to 50.6 dB referred to the input at maximum gain, which is up to 9.0 mV of differential output for 1 mV of ripple (-19.1 dB referred to the output), and 41.1 to 50.4 dB at vc = 0.85 V. The output common mode follows the supply one to one (-0.7 to 0.3 dB of rejection at maximum gain), since the source followers, now with their bodies on their sources, and the PMOS loads are referred to `vdd`. The ADC's own common-mode rejection must take that ripple out, and the supply should be filtered to well under 1 mV in the signal band.
