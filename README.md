@@ -20,12 +20,12 @@ Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from `signoff sim signoff/vga.toml BENCH`, one bench at a time at every corner and with each row's mismatch samples, on commit dc80d10 (the benches `hd3`, `hd3_mc`, `response`, `noise`, `idd`, `gain`, `tgc`, `cmfb`, `stage_block`, `testmode`, `testmode_logic`, `law`, `model` and `drift`). The other rows are from the clean-clone run of `.ci/run` named under Set-up and use, whose blocks they do not include. Every locked row and every project row is met, apart from the stretch row `gain_drift`, which gates nothing. In every transistor row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics; `vga_ref` is drawn and extracted but not yet part of the amplifier. Model agreement compares the Verilog-A model with those transistors, and the controller rows come from its RTL in Icarus and from its routed layout.
+Worst figure over the five corners (tt 1.8 V 27 C; ss with high R and C at 1.62 V, 0 and 70 C; ff with low R and C at 1.98 V, 0 and 70 C), from the clean-clone run of `.ci/run` on commit bba0d49 (its `signoff run signoff/vga.toml`, which ends in SIGNOFF PASS). Every locked row and every project row is met, apart from the stretch row `gain_drift`, which gates nothing. In every transistor row `vga_ctrl` and `vga_stage` are extracted from their layouts and the other cells are schematics; `vga_ref` is drawn and extracted but not yet part of the amplifier. Model agreement compares the Verilog-A model with those transistors, and the controller rows come from its RTL in Icarus and from its routed layout.
 
 | Row | Specification | Worst | Where | Status |
 |---|---|---|---|---|
 | Gain span at 2 MHz | at least 45 dB | 48.2 dB | ff 1.98 V 70 C | met |
-| Span within 1.5 dB of a line | at least 40 dB | 42.5 dB | ff 1.98 V 70 C | met |
+| Span within 1.5 dB of a line | at least 40 dB | 42.6 dB | ff 1.98 V 70 C | met |
 | Bandwidth at maximum gain | at least 5 MHz | 6.08 MHz | ss 1.62 V 70 C | met |
 | High-pass corner | at most 200 kHz | 125 kHz | ff 1.98 V 0 C | met |
 | Input noise, 1 MHz, maximum gain | at most 12 nV/rtHz | 11.4 nV/rtHz | ss 1.62 V 70 C | met |
@@ -49,7 +49,7 @@ The project's own rows, from the same run:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Width of the fitted window in `vc` | at least 0.6 V | 0.65 V | ss 1.62 V 0 C |
-| HD3 under mismatch, 30 samples | 29 of 30 at -40 dBc | 30 of 30, worst -43.1 dBc | ss 1.62 V 0 C |
+| HD3 under mismatch, 30 samples | 29 of 30 at -40 dBc | 30 of 30 | ss 1.62 V 0 C |
 | M1 saturation margin at x = 1 | at least 50 mV | 261 mV | ss 1.62 V 0 C |
 | Ia and Ib copies within 1 % after 0.3 to 1.4 V and back | at most 1 us | 0.97 us | ss 1.62 V 0 C |
 | Control amplifier tail margin | at least 50 mV | 78 mV | ff 1.98 V 0 C |
@@ -97,7 +97,7 @@ make test     # the measurement package's tests
 make datasheet  # the datasheet's curves in doc/ and its table of figures, from runs at the five corners
 ```
 
-`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml`, `signoff/vga_stage.toml` and `signoff/vga_ref.toml` (each drawn block alone, with DRC, LVS and its planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic, Icarus Verilog with the `d_cosim` shim of ngspice, the stock OpenROAD flow under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`, as the machine provides them, and stops with a plain message if one is missing. On a clean clone of commit 6a4ad89 with an empty HOME, `CI=true bash .ci/run` took 10 minutes 4 seconds on this 8-core machine: the tests 9 s, the layouts and the two block configurations under a minute, and the whole amplifier about 9 minutes (its rows 485 s, the three faults 60 s), most of it the 60 mismatch runs of `gain`, the 30 of `hd3_mc`, the `model` bench and the controller's flow. Each bench takes the points that its figure needs: `gain` sweeps `vc` in 50 mV steps and fits its line on a 10 mV shape-preserving interpolation, which gives the same figures as a 10 mV sweep at ss 1.62 V 0 C. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, `make ctrl` runs the controller's benches (its Icarus benches and its flow in about a minute, then `testmode_logic` at one corner in 20 to 30 s), and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
+`bash .ci/run` does what CI does: the tests, `make layout`, then `signoff run` on `signoff/vga_ctrl.toml`, `signoff/vga_stage.toml` and `signoff/vga_ref.toml` (each drawn block alone, with DRC, LVS and its planted layout fault) and on `signoff/vga.toml` over all corners and mismatch samples. It needs Magic, Icarus Verilog with the `d_cosim` shim of ngspice, the stock OpenROAD flow under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`, as the machine provides them, and stops with a plain message if one is missing. On a clean clone of commit bba0d49 with an empty HOME, `CI=true bash .ci/run` took 8 minutes 53 seconds on this 8-core machine: the tests 10 s, the layouts and the three block configurations about a minute, and the whole amplifier about 7 minutes (its rows 407 s, the three faults 60 s), most of it the 60 mismatch runs of `gain`, the 30 of `hd3_mc`, the `model` bench and the controller's flow. All four configurations end in SIGNOFF PASS. Each bench takes the points that its figure needs: `gain` sweeps `vc` in 50 mV steps and fits its line on a 10 mV shape-preserving interpolation, which gives the same figures as a 10 mV sweep at ss 1.62 V 0 C. `make layout` writes the GDS under `build/gds/`, and `make plots` the layout pictures in `doc/`. `make sim BENCH=hd3 CORNER=ss_1v62_0c` runs any bench at one corner, `make ctrl` runs the controller's benches (its Icarus benches and its flow in about a minute, then `testmode_logic` at one corner in 20 to 30 s), and `make crossings` runs the shortest benches at the crossings beyond the five corners (passives against transistors, fast transistors hot at the low supply).
 
 ## Model
 
