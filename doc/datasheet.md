@@ -163,7 +163,7 @@ From 0 to 70 C, u rises by 24.7 % at tt, 24.0 % at ss and 25.9 % at ff, and Vc0 
 
 The gains are in dB, from the `gain` bench. The spread is least near the law's centre and grows towards both ends of the window with the spread of the slope.
 
-A control stage that runs its law on the reference's I_u, scales the stage currents by 4 I_ref / I_u and places the centre at 1.25 I_ref R'' is built on a work branch and is not in this amplifier, because its stage currents settle too slowly after a control step (see `signoff/pending`). On schematics of that stage with `vga_ref` extracted, the gain at fixed `vc` moves at most 0.30 dB from 0 to 70 C over vc = 0.4 to 1.3 V at tt, ss 1.62 V and ff 1.98 V (`drift_v`), the slope spans 60.2 to 67.3 dB/V over the five corners (63.9 at tt), and the gain at vc = 0.6, 0.8 and 1.0 V spreads 2.4, 1.0 and 0.5 dB over the corners (`gain`).
+A control stage that runs its law on the reference's I_u, scales the stage currents by 4 I_ref / I_u and places the centre at 1.25 I_ref R'' is built on a work branch and is not in this amplifier, because its stage currents settle too slowly after a control step (see `signoff/pending`). On schematics of that stage and of `vga_ref`, the gain at fixed `vc` moves at most 0.30 dB from 0 to 70 C over vc = 0.4 to 1.3 V at tt, ss 1.62 V and ff 1.98 V (`drift_v`). With `vga_ref` extracted, the slope spans 60.2 to 67.3 dB/V over the five corners (63.9 at tt), and the gain at vc = 0.6, 0.8 and 1.0 V spreads 2.4, 1.0 and 0.5 dB over the corners (`gain`). Both were run before the sink loop's 2 pF and zero were added, which change no operating point.
 
 The figures of this section come from the run of `DATASHEET_JOBS=8 make datasheet` on commit 0c8532c, which prints them by corner in `build/datasheet/figures.md`. The same command regenerates every figure and table of this section.
 
