@@ -2,7 +2,7 @@
 
 A variable gain amplifier IP for the time-gain compensation stage of a wearable ultrasound receiver. Its gain in dB is a straight line in one control voltage `vc`, over more than 40 dB, between a 200 ohm differential LNA and a 2 pF ADC sampling load per side, on 1.62 to 1.98 V from 0 to 70 C. A square-law control stage turns `vc` into two currents Ia and Ib whose ratio approximates an exponential (the law of *A 95-dB Linear Low-Power Variable Gain Amplifier*, Duong et al., section II). Two fully differential gain stages, each an NMOS pair on Ia with diode-connected PMOS loads on Ib, follow it, and NMOS source followers, each in an isolated p-well on deep n-well with its body on its source, drive the ADC. The stages couple through MIM capacitors, and each has its own current-mode common-mode loop. A test pin can carry the internal currents and common-mode levels.
 
-The control voltage reaches the square-law pair scaled by 0.36 about a centre of 0.78 to 0.81 V, through a resistor string around an inverting amplifier that holds the two control gates symmetric about Vmid, so the fitted 40 dB window spans 0.65 to 0.89 V of `vc` over the corners, at 50 to 76 dB/V. The `vc` pin drives that string, about 0.62 Mohm to Vmid, so it needs a low-impedance source: a source resistance adds to the string and lowers the slope of the law. The k of the law is a mirror ratio of 3.
+The control voltage reaches the square-law pair scaled by 0.36 about a centre of 0.78 to 0.81 V, through a resistor string around an inverting amplifier that holds the two control gates symmetric about Vmid, so the fitted 40 dB window spans 0.65 to 0.89 V of `vc` over the corners, at 50 to 76 dB/V. The `vc` pin drives that string, about 0.56 Mohm to Vmid, so it needs a low-impedance source: a source resistance adds to the string and lowers the slope of the law. The k of the law is a mirror ratio of 3.
 
 Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The control stage `vga_ctrl`, the first gain stage `vga_stage` and the reference `vga_ref` are drawn by short Magic Tcl scripts from the kit's device generators (`layout/`), pass DRC and LVS in their own configurations, and every bench simulates them extracted (capacitance only). The other blocks are simulated as schematics with junction areas and estimated wire loads.
 

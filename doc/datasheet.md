@@ -26,7 +26,7 @@ A square-law control stage turns `vc` into two currents Ia and Ib whose ratio ap
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `inp`, `inn` | input | differential signal input, AC-coupled on chip (10 pF per side) |
 | `outp`, `outn` | output | differential output, source followers, common mode about 0.55 V |
-| `vc` | input | gain control, 0.3 V (minimum gain) to 1.4 V (maximum gain), into about 0.62 MΩ to Vmid (the resistor string of `vga_ctrl`; 0.52 to 0.73 MΩ over the five corners, from the kit's resistor model); drive it from a low-impedance source, since a source resistance adds to the string, which lowers the slope of the law and moves its centre (every figure here is for an ideal source); any level from 0 to vdd is safe |
+| `vc` | input | gain control, 0.3 V (minimum gain) to 1.4 V (maximum gain), into about 0.56 MΩ to Vmid (the resistor string of `vga_ctrl`; 0.49 to 0.63 MΩ over the five corners, from an operating point of the drawn string alone with the corner models of the `signoff` runs, a scratch deck that is not a bench of the project); drive it from a low-impedance source, since a source resistance adds to the string, which lowers the slope of the law and moves its centre (every figure here is for an ideal source); any level from 0 to vdd is safe |
 | `atest` | analog I/O | test pin, see Test mode |
 | `trst_n` | input | test reset, active low, pulled low on chip |
 | `t_short`, `t_ia`, `t_ib`, `t_i0`, `t_cm1`, `t_cm2` | input | test enables, driven by the outputs of the test controller `vga_testctl` (all low in normal operation) |
